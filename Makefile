@@ -1,0 +1,56 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+SIZES := design/bhmix.sizes.toml
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+TIMED := scripts/timed
+
+.PHONY: run check setup netlist layout test signoff pending views op clean
+
+run: setup netlist layout op
+
+check: setup
+	@mkdir -p build && rm -f build/steps.txt
+	$(TIMED) netlist $(MAKE) --no-print-directory netlist
+	$(TIMED) layout $(MAKE) --no-print-directory layout
+	$(TIMED) tests $(MAKE) --no-print-directory test
+	$(TIMED) signoff $(MAKE) --no-print-directory signoff; status=$$?; \
+	$(MAKE) --no-print-directory pending; cat build/steps.txt; exit $$status
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	touch $@
+
+netlist: setup
+	$(PY) -m irismixsizer.cli netlist $(SIZES) --out build
+
+layout: build/cells/bhmix.spice
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/bhmix.py -rd netlist=build/cells/bhmix.spice -rd out=build/gds/bhmix.gds
+
+build/cells/bhmix.spice: $(SIZES) setup
+	$(PY) -m irismixsizer.cli netlist $(SIZES) --out build
+
+test: setup
+	$(PY) -m pytest -q tests
+
+signoff:
+	signoff run signoff/bhmix.toml
+
+pending:
+	@echo "open rows in signoff/pending:"
+	@grep -vE '^\s*(#|$$)' signoff/pending || true
+
+# copies the just-built generated views over the committed ones, after a change of sizes or templates
+views: netlist
+	cp build/cells/bhmix.spice cells/bhmix.spice
+	cp build/benches/*.sp benches/
+
+op: netlist
+	signoff sim signoff/bhmix.toml conversion --corner typ --schematic
+
+clean:
+	rm -rf build

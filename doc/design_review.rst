@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed once before design work started, and a second review read the plan and the specification later. Each finding below names its failing case, the fix that the plan or the design took, and the test or run that covers it. Where the covering part is not built yet, the row names the pending row or the issue that adds it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The trim voltage was developed across the 2 kΩ RF base resistors, but the 50 Ω RF source across RFP and RFN shunted it, so the trim range fell from ±6.3 mV to ±78 µV.
+     - serious
+     - The trim moved to the LO side. LO reaches LOA and LOB through MIM capacitors, each tied to VB by a small RT, and the DAC steers current between the two RT.
+     - LO coupling and RT are in the block (``cells/bhmix.spice``). The DAC full-scale test and trim_applied come with the trim DAC (pending ``block:trim_dac``).
+   * - 2
+     - The LO pin was dc-coupled to VB while the bench terminated it in 50 Ω, so the bench, not the replica, set the LO base bias.
+     - serious
+     - MIM coupling at the LO pin, and the bench termination returns to VSS.
+     - The conversion bench prints VB, LOA, LOB, both emitter nodes, both outputs and the bleeder and tail voltages at every corner after extraction, and the row ``emitter_headroom`` holds the lowest emitter voltage at 0.17 V or more.
+   * - 3
+     - A sign-only SAR stops on the last code before the comparator flips, so the residual lies anywhere in one LSB and about a quarter of the samples exceed 0.15 mV.
+     - serious
+     - A half-LSB cell, steered during the search, makes the search round. DNL is budgeted at 0.25 LSB.
+     - trim_applied at offsets just below a code edge of both signs and near both end codes, and the 40-sample row (pending ``block:trim_dac``, ``block:sar_xspice``).
+   * - 4
+     - The published equations (9), (15) and (20) are not the two-tone forms that a bench measures, so a quadrature route and a series route disagree by a factor of 3 and the IIP3 of the plan read 4.8 dB low.
+     - serious
+     - Predictions use the two-tone forms, and the published forms are printed beside the published values only.
+     - The theory tests of issue 3 (pending ``sizer:theory_two_routes``, ``sizer:paper_examples``).
+   * - 5
+     - With the LO off the SAR nulled the load offsets by mistrimming the pair, and with the LO on about 1 mV stayed at the input.
+     - serious
+     - The trim runs with the LO on at nominal drive and no RF, and the residual is the baseband dc over the conversion gain.
+     - The trim bench and its 40-sample rows (pending ``bhmix:spec:residual_offset``).
+   * - 6
+     - The first-cut sizes left the bleeder in its knee and the tail below its saturation voltage, and gain and NF missed at typical and slow.
+     - serious
+     - 32 units per transistor, degenerated bleeders with about 0.5 V, RL near 750 Ω, RT of 25 Ω, and every knee simulated at every corner.
+     - The conversion bench prints the bleeder and tail voltages at five corners. The gain and NF rows come with issues 4 and 5 (pending ``bhmix:spec:conversion_gain``, ``bhmix:spec:nf_dsb``).
+   * - 7
+     - The transient benches of the plan needed 21 to 113 minutes of CI on two cores.
+     - serious
+     - Tones on a 10 MHz grid with 100 ns coherent windows, levels stepped inside one run, one level for each Monte Carlo sample, and the trnoise check outside the gate.
+     - ``doc/ci_budget.md`` holds the time of every CI step and of one extracted conversion run, and CI prints the time of every step.
+   * - 8
+     - A sizes file without a load width rendered an empty value, ngspice accepted ``rppd w= l=10u``, and LVS does not compare resistor bodies, so a wrong load passed everything.
+     - moderate
+     - StrictUndefined in every template and a schema check of the sizes file.
+     - ``tests/test_sizes.py``: the cases ``missing_load_width`` and ``garbled_load_width`` must stop the render with a non-zero exit, and an undefined template value must stop it too.
+   * - 9
+     - Halving one RL lowers the gain by only 2.3 to 2.5 dB, so conversion_gain still passes and cannot catch half_load.
+     - moderate
+     - half_load is expected to fail residual_offset_corners, where the output offset is far beyond the trim range.
+     - The faults check (pending ``bhmix:faults:half_load``).
+   * - 10
+     - The static-LO noise method evaluates every network at 10 MHz, so a source whose path differs at the folded bands is folded with the wrong weight.
+     - moderate
+     - Each source's Fourier coefficients are weighted by its path's transfer at each band.
+     - The closed-form time-varying noise test and the trnoise run of issue 5 (pending ``sizer:noise_folding``, ``sizer:trnoise_check``).
+
+Second review
+-------------
+
+The second review read the plan and the specification without simulating. Each case was checked with the shortest simulation that shows it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 54
+
+   * - #
+     - Case
+     - State
+     - What was done
+   * - 1
+     - The half-LSB cell sits inside the block but the SAR controller is outside it, and TRIM0 to TRIM5 cannot tell a search from normal use, so the search truncates.
+     - not built yet
+     - The DAC and its pins come with the trim issue. Its description (pending ``block:trim_dac`` and ``block:sar_xspice``) now requires a TRIMH input that the controller drives high during the search, and ``doc/bhmix.md`` lists TRIMH with the trim ports.
+   * - 2
+     - A push-pull DAC must source current into a node near 0.99 V at 1.08 V supply, so its PMOS half has no headroom.
+     - not built yet
+     - The operating point confirms the premise: VB is 0.973 V at the slow corner and 0.979 V at slow_lowres on the schematic. The DAC's description (pending ``block:trim_dac``) requires sink-only NMOS cells with a constant total current, and the VB generator has a sink whose current the DAC's total can replace.
+   * - 3
+     - An LNA load with inductors to VDD pulls the dc-coupled RF bases to VDD.
+     - fixed
+     - A probe of the schematic with 5 nH from RFP to VDD put the RF bases at 1.200 V, lifted VB from 1.010 V to 1.147 V and raised the supply current to 4.94 mA. The plan's allowance of an LNA load is not carried into the project: ``doc/bhmix.md`` states that RFP and RFN need a low-resistance winding between them with no dc path to ground or a supply, and the datasheet row (pending ``views:datasheet``) must repeat it.
+   * - 4
+     - Ideal static sources on LOA and LOB in the noise engine short the noise of RT and the DAC, so NF reads low.
+     - not built yet
+     - The noise engine comes with issue 5. Its description (pending ``sizer:noise_folding``) requires LOA, LOB and VB to be held through large inductors, and a test of the RT share.
+   * - 5
+     - The residual offset is signed and the row has only a maximum, so a large negative residual passes.
+     - not built yet
+     - The trim bench comes with the DAC. Its description (pending ``bhmix:spec:residual_offset``) requires offset_mv to be the magnitude, with cases just past the limit of both signs.
+   * - 6
+     - No bench powers the block up from 0 V, so a bias cell that does not start could pass.
+     - fixed
+     - The ``startup`` bench ramps VDD from 0 V with every node discharged, in 20 ns and in 2 µs, at every corner, and the rows ``startup_current``, ``startup_vb``, ``startup_slow_current`` and ``startup_slow_vb`` hold the supply current within 2% and VB within 10 mV of the dc solution. A probe with the start-up device disabled also started at the typical corner, so this bench does not show that the start-up branch is needed.

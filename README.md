@@ -1,0 +1,36 @@
+# irismixsizer
+
+irismixsizer sizes a balanced bipolar harmonic mixer from the closed-form analysis of "Nonlinear Analysis of Bipolar Harmonic Mixer for Direct Conversion Receivers" (IEICE Transactions on Electronics, 2005) and proves the sizes on one block, `bhmix`, in IHP SG13G2. The block, its benches and its layout are generated from one sizes file, `design/bhmix.sizes.toml`.
+
+The block is described in [doc/bhmix.md](doc/bhmix.md). The design review and the cases raised against the plan are tracked in [doc/design_review.rst](doc/design_review.rst), and the CI time budget in [doc/ci_budget.md](doc/ci_budget.md).
+
+## Set-up and use
+
+Both commands start from a fresh clone and do all the set-up (a virtual environment in `.venv` with the Python packages).
+
+| Command | What it does |
+|---|---|
+| `make run` | renders the netlist and the benches, draws the layout (`build/gds/bhmix.gds`) and prints the operating point of the block at the typical corner |
+| `make check` | the test command: renders every netlist and layout from source, runs the tests, runs `signoff run signoff/bhmix.toml` whole, prints `signoff/pending` and the time of every step, and fails when signoff fails |
+
+`.ci/run` installs what it needs and then runs `make check`.
+
+Other targets: `make netlist` (render into `build/`), `make layout`, `make test`, `make signoff`, and `make views`, which copies the freshly rendered netlist and benches over the committed ones in `cells/` and `benches/` after a change of sizes or templates.
+
+## Tools that the project needs
+
+The machine must provide ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. `signoff` is the project's sign-off command. It judges DRC, LVS, extraction and every specification row over corners on the extracted netlist. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and no release is cut while that file holds a row.
+
+The limits are `signoff/bhmix.limits.toml`, a copy of the locked specification, which is never edited here.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `design/bhmix.sizes.toml` | the sizes, with the name of what made them |
+| `irismixsizer/` | the Python package: sizes schema, netlist rendering, command line |
+| `irismixsizer/templates/` | jinja2 templates of the cell and of every bench |
+| `cells/bhmix.spice`, `benches/*.sp` | generated netlist and benches, committed, and held equal to a fresh render by signoff's rebuilt check |
+| `layout/bhmix.py` | the KLayout layout generator |
+| `signoff/` | signoff configuration, locked limits and the open rows |
+| `tests/` | tests of the tool, with their inputs in `tests/cases/` |
