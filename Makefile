@@ -7,7 +7,10 @@ TIMED := scripts/timed
 
 .PHONY: run check setup netlist layout test signoff pending views op clean
 
-run: setup netlist layout op
+run: setup
+	$(MAKE) --no-print-directory netlist
+	$(MAKE) --no-print-directory layout
+	$(MAKE) --no-print-directory op
 
 check: setup
 	@mkdir -p build && rm -f build/steps.txt
@@ -24,17 +27,17 @@ $(VENV)/.installed: pyproject.toml
 	$(PY) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 	touch $@
 
-netlist: setup
+netlist:
 	$(PY) -m irismixsizer.cli netlist $(SIZES) --out build
 
 layout: build/cells/bhmix.spice
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/bhmix.py -rd netlist=build/cells/bhmix.spice -rd out=build/gds/bhmix.gds
 
-build/cells/bhmix.spice: $(SIZES) setup
+build/cells/bhmix.spice: $(SIZES)
 	$(PY) -m irismixsizer.cli netlist $(SIZES) --out build
 
-test: setup
+test:
 	$(PY) -m pytest -q tests
 
 signoff:
@@ -49,7 +52,7 @@ views: netlist
 	cp build/cells/bhmix.spice cells/bhmix.spice
 	cp build/benches/*.sp benches/
 
-op: netlist
+op:
 	signoff sim signoff/bhmix.toml conversion --corner typ --schematic
 
 clean:
