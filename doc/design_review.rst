@@ -34,7 +34,7 @@ First review
      - The published equations (9), (15) and (20) are not the two-tone forms that a bench measures, so a quadrature route and a series route disagree by a factor of 3 and the IIP3 of the plan read 4.8 dB low.
      - serious
      - Predictions use the two-tone forms, and the published forms are printed beside the published values only.
-     - The theory tests of issue 3 (pending ``sizer:theory_two_routes``, ``sizer:paper_examples``).
+     - ``tests/test_spectral.py`` holds the sympy series against equations (9) and (18) (``test_published_factors``) and the quadrature against the FFT route in both forms over α from 0.1 to 10 and γ up to 0.05. ``tests/test_theory.py`` holds the worked examples against the published values. ``irismixsizer theory`` prints both forms beside the published values (``doc/theory.md``). Tracking against the two-tone bench waits for issue 4 (pending ``sizer:tracking``).
    * - 5
      - With the LO off the SAR nulled the load offsets by mistrimming the pair, and with the LO on about 1 mV stayed at the input.
      - serious
