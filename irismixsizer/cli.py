@@ -12,7 +12,14 @@ def main(argv=None):
     render.add_argument("--out", default="build")
     check = commands.add_parser("check", help="check a sizes file against the schema")
     check.add_argument("sizes", nargs="?", default="design/bhmix.sizes.toml")
+    theory = commands.add_parser("theory", help="print the paper's analysis by two routes and plot its figures")
+    theory.add_argument("--figures", default="doc/figures", help="folder for the plots and tables")
+    theory.add_argument("--no-figures", action="store_true", help="print only and write no files")
     args = parser.parse_args(argv)
+
+    if args.command == "theory":
+        from . import theory_cli
+        return theory_cli.run(args, sys.argv[1:] if argv is None else argv)
 
     try:
         if args.command == "netlist":
