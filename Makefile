@@ -5,7 +5,7 @@ SIZES := design/bhmix.sizes.toml
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 TIMED := scripts/timed
 
-.PHONY: run check setup netlist layout test signoff pending views op clean
+.PHONY: run check setup netlist layout test signoff pending views op crosscheck clean
 
 run: setup
 	$(MAKE) --no-print-directory netlist
@@ -54,6 +54,10 @@ views: netlist
 
 op:
 	signoff sim signoff/bhmix.toml conversion --corner typ --schematic
+
+# second routes for gain and IIP3, on the extracted netlists of the last signoff run, outside CI
+crosscheck:
+	$(PY) -m irismixsizer.cli crosscheck
 
 clean:
 	rm -rf build

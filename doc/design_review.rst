@@ -49,7 +49,7 @@ First review
      - The transient benches of the plan needed 21 to 113 minutes of CI on two cores.
      - serious
      - Tones on a 10 MHz grid with 100 ns coherent windows, levels stepped inside one run, one level for each Monte Carlo sample, and the trnoise check outside the gate.
-     - ``doc/ci_budget.md`` holds the time of every CI step and of one extracted conversion run, and CI prints the time of every step.
+     - ``doc/ci_budget.md`` holds the time of every CI step and of one extracted conversion run, and CI prints the time of every step. The extracted netlist carries every MOS finger as its own PSP instance, which set most of the cost, so the bias was rebuilt with fewer fingers (every finger stays at 10 µm, see ``doc/bhmix.md``), KLU is the solver, and the flatness windows are 25 ns at 40 MHz.
    * - 8
      - A sizes file without a load width rendered an empty value, ngspice accepted ``rppd w= l=10u``, and LVS does not compare resistor bodies, so a wrong load passed everything.
      - moderate
@@ -59,12 +59,12 @@ First review
      - Halving one RL lowers the gain by only 2.3 to 2.5 dB, so conversion_gain still passes and cannot catch half_load.
      - moderate
      - half_load is expected to fail residual_offset_corners, where the output offset is far beyond the trim range.
-     - The faults check (pending ``bhmix:faults:half_load``).
+     - The fault ``half_load`` (``tests/faults/half_load.patch``). In this design the gain has less margin than in the plan, and halving one RL lowered the gain by 3.3 to 3.7 dB after extraction, to 7.1 to 7.8 dB, so ``conversion_gain`` catches it at all five corners. The residual offset rows, the plan's expected catch, come with the trim DAC.
    * - 10
      - The static-LO noise method evaluates every network at 10 MHz, so a source whose path differs at the folded bands is folded with the wrong weight.
      - moderate
      - Each source's Fourier coefficients are weighted by its path's transfer at each band.
-     - The closed-form time-varying noise test and the trnoise run of issue 5 (pending ``sizer:noise_folding``, ``sizer:trnoise_check``).
+     - ``tests/test_noise_engine.py``: a closed-form time-varying case and an ideal cell run through the whole engine. The noise engine weights the source, the RF bias resistors, RT and the loads and bleeders by their paths' transfer at each folded band (``doc/noise.md``). The trnoise run is not built yet (pending ``sizer:trnoise_check``).
 
 Second review
 -------------
@@ -93,8 +93,8 @@ The second review read the plan and the specification without simulating. Each c
      - A probe of the schematic with 5 nH from RFP to VDD put the RF bases at 1.200 V, lifted VB from 1.010 V to 1.147 V and raised the supply current to 4.94 mA. The plan's allowance of an LNA load is not carried into the project: ``doc/bhmix.md`` states that RFP and RFN need a low-resistance winding between them with no dc path to ground or a supply, and the datasheet row (pending ``views:datasheet``) must repeat it.
    * - 4
      - Ideal static sources on LOA and LOB in the noise engine short the noise of RT and the DAC, so NF reads low.
-     - not built yet
-     - The noise engine comes with issue 5. Its description (pending ``sizer:noise_folding``) requires LOA, LOB and VB to be held through large inductors, and a test of the RT share.
+     - fixed
+     - The noise engine holds LOA and LOB at VB plus the frozen LO through 1 H, with each loop returning to VB, so RT keeps its noise and VB carries none of the holding current. The ideal cell of ``tests/test_noise_engine.py`` checks the RT share against a hand result, and on the extracted block RT carries 8 to 12% of the output noise.
    * - 5
      - The residual offset is signed and the row has only a maximum, so a large negative residual passes.
      - not built yet

@@ -15,7 +15,15 @@ def main(argv=None):
     theory = commands.add_parser("theory", help="print the paper's analysis by two routes and plot its figures")
     theory.add_argument("--figures", default="doc/figures", help="folder for the plots and tables")
     theory.add_argument("--no-figures", action="store_true", help="print only and write no files")
+    cross = commands.add_parser("crosscheck", help="compare bench figures of a signoff run with second routes")
+    cross.add_argument("--run", default="build/signoff/bhmix", help="a signoff run folder")
+    cross.add_argument("--out", default="doc/crosscheck.md")
+    cross.add_argument("--corners", default="typ", help="comma-separated corners of the run")
     args = parser.parse_args(argv)
+
+    if args.command == "crosscheck":
+        from . import crosscheck
+        return crosscheck.main(["--run", args.run, "--out", args.out, "--corners", args.corners])
 
     if args.command == "theory":
         from . import theory_cli

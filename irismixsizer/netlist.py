@@ -1,11 +1,16 @@
+import math
 from pathlib import Path
 
 import jinja2
 
+from . import measure
 from . import sizes as sizes_module
 
 TEMPLATES = Path(__file__).parent / "templates"
-BENCHES = ("conversion", "startup")
+BENCHES = ("conversion", "twotone", "startup")
+
+# a level change ramps over this time in the gap before the next window
+RAMP = 2.5e-9
 
 
 def environment():
@@ -17,7 +22,27 @@ def context(sizes, sizes_path):
     values = dict(sizes)
     values["sizes_path"] = Path(sizes_path).as_posix()
     values["pair_dummies"] = 2 * 2 * sizes["pair"]["rows"]
+    conversion_end = sum(measure.CONVERSION_WINDOWS[-1])
+    twotone_end = sum(measure.TWOTONE_WINDOWS[-1])
+    values.update(lo_hz=measure.LO_FREQUENCY, rf_hz=measure.CONVERSION_RF, flatness_hz=measure.FLATNESS_RF,
+                  twotone_hz=measure.TWOTONE_FUNDAMENTAL, twotone_dbm=measure.TWOTONE_LEVELS_DBM,
+                  step_s=measure.TIME_STEP, conversion_window=measure.CONVERSION_WINDOWS[0],
+                  conversion_stop_s=conversion_end, twotone_stop_s=twotone_end)
+    lo = sizes["bench"]["lo_amplitude_v"]
+    values["lo_steps"] = steps([lo * 10 ** (db / 20) for db in measure.LO_STEPS_DB], measure.CONVERSION_WINDOWS)
+    # the 2.41 GHz tone stops after the nominal window, so that the short flatness windows stay coherent
+    values["gain_rf_steps"] = steps([sizes["bench"]["rf_amplitude_v"], 0.0, 0.0], measure.CONVERSION_WINDOWS)
+    available = [2 * math.sqrt(2 * measure.REFERENCE_RESISTANCE * 1e-3 * 10 ** (dbm / 10)) for dbm in measure.TWOTONE_LEVELS_DBM]
+    values["rf_steps"] = steps(available, measure.TWOTONE_WINDOWS)
     return values
+
+
+def steps(levels, windows):
+    """Time and value pairs of a pwl that holds each level over its window and ramps in the gap after it."""
+    points = [(0.0, levels[0])]
+    for (start, length), level, previous in zip(windows, levels[1:], levels):
+        points += [(start + length, previous), (start + length + RAMP, level)]
+    return points + [(sum(windows[-1]), levels[-1])]
 
 
 def render(sizes_path, out_dir):

@@ -49,6 +49,8 @@ def test_garbled_toml_fails(tmp_path):
     ("pair", "nx", 10, 11),
     ("load", "w_um", 0.5, 0.49),
     ("pair", "le_um", 0.9, 0.91),
+    ("tail", "finger_w_um", 10.0, 10.01),
+    ("vb", "pass_finger_w_um", 10.0, 10.01),
 ])
 def test_kit_limits_just_inside_and_just_past(section, key, good, bad):
     data = design()
@@ -99,3 +101,11 @@ def test_undefined_template_value_stops_the_render(tmp_path, monkeypatch):
     monkeypatch.setattr(netlist, "context", without_bench)
     with pytest.raises(sizes.SizesError, match="bench"):
         netlist.render(SIZES, tmp_path)
+
+
+@pytest.mark.parametrize("section", ["tail", "bleeder"])
+def test_mirror_ratio_must_be_whole(section):
+    data = design()
+    data[section]["ref_w_um"] = 9.0
+    with pytest.raises(sizes.SizesError, match="whole mirror ratio"):
+        sizes.check(data)

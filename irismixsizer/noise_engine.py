@@ -1,0 +1,486 @@
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import crosscheck, measure, noise, theory
+
+PHASES = crosscheck.PHASES
+BASEBAND = measure.CONVERSION_BASEBAND
+LO_FREQUENCY = measure.LO_FREQUENCY
+SIZES = Path("design/bhmix.sizes.toml")
+WORKERS = 2
+RUN_LIMIT = 600
+
+# short transient for the LO amplitude at the bases, sampled 64 times per LO period
+LO_STEP = 1 / (64 * LO_FREQUENCY)
+LO_SETTLE = 20e-9
+LO_WINDOW = 12 / LO_FREQUENCY
+
+GROUPS = ("pairs", "bleeders", "tails", "loads", "rt", "bias", "rf_bias", "source", "lo_port", "bench_load",
+          "wiring")
+
+# current injections for the path transfers: source, element, port voltage
+GATEWAYS = {
+    "source": ("vrf", None, "v(rfp)-v(rfn)"),
+    "rf": ("irf", "irf xdut.vb rfp dc 0 ac 0", "v(rfp)-v(rfn)"),
+    "lo": ("ilo", "ilo xdut.vb xdut.loa dc 0 ac 0", "v(xdut.loa)"),
+    "output": ("iout", "iout 0 outp dc 0 ac 0", "v(outp)-v(outn)"),
+}
+
+# groups whose path is not the same at 10 MHz and at the folded bands
+WEIGHTED = {"source": "source", "rf_bias": "rf", "rt": "lo", "loads": "output", "bleeders": "output"}
+
+BENCH_GROUPS = {"rrf": "source", "rlo": "lo_port", "rterm": "lo_port", "rod": "bench_load"}
+
+
+class NoiseEngineError(ValueError):
+    pass
+
+
+# folding
+
+def coefficients(samples):
+    """Fourier coefficients c_0 to c_(K-1) of an envelope even in theta, from its K samples at the phases."""
+    samples = np.asarray(samples, dtype=complex)
+    if samples.ndim != 1 or samples.size < 4 or not np.all(np.isfinite(samples)):
+        raise NoiseEngineError(f"an envelope needs four or more finite samples, not {samples!r}")
+    theta = crosscheck.phases(samples.size)
+    harmonics = np.arange(samples.size)
+    return np.cos(np.outer(harmonics, theta)) @ samples / samples.size
+
+
+def fold(envelope, upper=None, lower=None):
+    """Output density from each band of the LO harmonics 0 to K-1, as (upper, lower) sidebands.
+
+    envelope is the signed baseband envelope at the K phases. upper[n] and lower[n] weight it
+    at each phase for the bands n f_LO + f_b and n f_LO - f_b, relative to f_b. Band 0 is f_b
+    itself and has no lower sideband. Without weights the sum of all bands is the mean square
+    of the envelope (Parseval).
+    """
+    envelope = np.asarray(envelope, dtype=complex)
+    count = envelope.size
+    ones = np.ones((count, count))
+    upper = ones if upper is None else np.asarray(upper, dtype=complex)
+    lower = ones if lower is None else np.asarray(lower, dtype=complex)
+    for name, weights in (("upper", upper), ("lower", lower)):
+        if weights.shape != (count, count) or not np.all(np.isfinite(weights)):
+            raise NoiseEngineError(f"the {name} weights must be finite and of shape {(count, count)}")
+    bands = np.zeros((count, 2))
+    for harmonic in range(count):
+        bands[harmonic, 0] = abs(coefficients(envelope * upper[harmonic])[harmonic]) ** 2
+        if harmonic:
+            bands[harmonic, 1] = abs(coefficients(envelope * lower[harmonic])[harmonic]) ** 2
+    return bands
+
+
+def signed_envelope(density, transfer):
+    """Square root of a squared envelope with the phase of its path's transfer at baseband."""
+    density = np.asarray(density, dtype=float)
+    transfer = np.asarray(transfer, dtype=complex)
+    if density.shape != transfer.shape or np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise NoiseEngineError("a squared envelope must be finite, not negative, and one value for each phase")
+    size = np.abs(transfer)
+    phase = np.divide(transfer, size, out=np.ones_like(transfer), where=size > 0)
+    return np.sqrt(density) * phase
+
+
+def band_weights(upper, lower, baseband):
+    """Weights of each band from a path's transfer over the upper and lower bands and at f_b."""
+    upper = np.asarray(upper, dtype=complex)
+    lower = np.asarray(lower, dtype=complex)
+    baseband = np.asarray(baseband, dtype=complex)
+    if np.any(baseband == 0) or not np.all(np.isfinite(baseband)):
+        raise NoiseEngineError("a path's transfer at baseband is zero or not finite")
+    return upper / baseband, np.conj(lower) / baseband
+
+
+def figures(bands):
+    """NF in both definitions and the share of each group from the folded bands of each group."""
+    if "source" not in bands:
+        raise NoiseEngineError("the folded noise holds no source group")
+    total = sum(float(np.sum(value)) for value in bands.values())
+    signal = float(np.sum(bands["source"][2]))
+    if not signal > 0 or not math.isfinite(total):
+        raise NoiseEngineError(f"the source puts {signal!r} V^2/Hz in its signal sidebands")
+    result = {"nf_dsb_db": 10 * math.log10(total / signal), "nf_ssb_db": 10 * math.log10(2 * total / signal),
+              "output_nv": 1e9 * math.sqrt(total)}
+    for name, value in bands.items():
+        result[f"share_{name}_pct"] = 100 * float(np.sum(value)) / total
+    return result
+
+
+# netlists and grouping
+
+def cell_lines(path, cell="bhmix"):
+    """Instances of the cell's subcircuit as name -> (model, nets), lower case, net pieces merged."""
+    text = Path(path).read_text()
+    joined = re.sub(r"\n\+", " ", text)
+    inside, found = False, {}
+    for line in joined.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            inside = True
+        elif head == ".ends":
+            inside = False
+        elif inside and not head.startswith("."):
+            plain = [word.lower() for word in words[1:] if "=" not in word]
+            if head.startswith("x"):
+                if len(plain) < 2:
+                    raise NoiseEngineError(f"{path}: cannot read the instance {line.strip()!r}")
+                found[head] = (plain[-1], [net.split("__")[0] for net in plain[:-1]])
+            else:
+                found[head] = (head[0], [net.split("__")[0] for net in plain[:2]])
+    if not found:
+        raise NoiseEngineError(f"{path}: no subcircuit {cell} with instances")
+    return found
+
+
+def classify(model, nets):
+    if model.startswith("npn13g2"):
+        return "pairs" if len(nets) > 1 and nets[1] in {"loa", "lob", "rfp", "rfn"} else "bias"
+    if model.startswith("sg13"):
+        ends = set(nets[:1] + nets[2:3])
+        if "pmos" in model and ends & {"outp", "outn"}:
+            return "bleeders"
+        return "tails" if ends & {"ea", "eb"} else "bias"
+    if model == "r" or model.startswith(("rppd", "rsil", "rhigh")):
+        ends = set(nets[:2])
+        if ends in ({"loa", "vb"}, {"lob", "vb"}):
+            return "rt"
+        if ends in ({"rfp", "vb"}, {"rfn", "vb"}):
+            return "rf_bias"
+        if ends in ({"outp", "vdd"}, {"outn", "vdd"}):
+            return "loads"
+        if ends & {"sbp", "sbn"}:
+            return "bleeders"
+        if ends & {"da", "db"}:
+            return "tails"
+        return "wiring" if model == "r" else "bias"
+    return "bias"
+
+
+def device_totals(densities):
+    """The per-device entries of a noise plot, without their parts (name_ic, name_rb and so on)."""
+    names = set(densities)
+    totals = {}
+    for name in names:
+        pieces = name.split("_")
+        if any("_".join(pieces[:cut]) in names for cut in range(1, len(pieces))):
+            continue
+        totals[name] = densities[name]
+    return totals
+
+
+def group_densities(densities, instances):
+    """Squared output noise of each group, V^2/Hz, from a noise plot's onoise_* entries in V/sqrt(Hz)."""
+    groups = dict.fromkeys(GROUPS, 0.0)
+    entries = {name[len("onoise_"):]: value for name, value in densities.items()
+               if name.startswith("onoise_") and name != "onoise_spectrum"}
+    if not entries:
+        raise NoiseEngineError("the noise plot holds no device entries")
+    total = 0.0
+    for name, value in device_totals(entries).items():
+        parts = name.split(".")
+        if len(parts) == 1:
+            if name not in BENCH_GROUPS:
+                raise NoiseEngineError(f"the noise plot holds the unknown bench element {name!r}")
+            group = BENCH_GROUPS[name]
+        elif len(parts) >= 3 and parts[1] == "xdut":
+            if parts[2] not in instances:
+                raise NoiseEngineError(f"the noise plot names {parts[2]!r}, which the cell netlist does not hold")
+            group = classify(*instances[parts[2]])
+        else:
+            raise NoiseEngineError(f"cannot place the noise entry {name!r}")
+        groups[group] += value**2
+        total += value**2
+    spectrum = densities.get("onoise_spectrum")
+    if spectrum is None or not math.isclose(total, spectrum**2, rel_tol=1e-6):
+        raise NoiseEngineError(f"the device entries add up to {total!r} V^2/Hz, the noise plot to "
+                               f"{None if spectrum is None else spectrum**2!r}")
+    return groups
+
+
+# ngspice runs
+
+def read_raw(path):
+    """Vectors of an ascii raw file as name -> array (complex where the file is)."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseEngineError(f"{path} does not exist")
+    lines = path.read_text().splitlines()
+    try:
+        variables = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split()[1] for index in range(variables)]
+        values = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise NoiseEngineError(f"{path}: cannot read the header of the raw file") from None
+    words = " ".join(lines[values:]).split()
+    if len(words) != points * (variables + 1):
+        raise NoiseEngineError(f"{path}: {len(words)} words of values, the header asks for "
+                               f"{points} points of {variables} vectors")
+    table = np.zeros((points, variables), dtype=complex)
+    for point in range(points):
+        row = words[point * (variables + 1):(point + 1) * (variables + 1)]
+        if row[0] != str(point):
+            raise NoiseEngineError(f"{path}: point {point} is labelled {row[0]!r}")
+        for index, word in enumerate(row[1:]):
+            try:
+                parts = [float(part) for part in word.split(",")]
+            except ValueError:
+                raise NoiseEngineError(f"{path}: {word!r} is not a number") from None
+            if len(parts) > 2 or not all(math.isfinite(part) for part in parts):
+                raise NoiseEngineError(f"{path}: {word!r} is not a finite number")
+            table[point, index] = complex(*parts)
+    return {name.lower(): table[:, index] for index, name in enumerate(names)}
+
+
+def spice_init(folder):
+    """A .spiceinit in the run folder with one thread for each run: signoff's, else the kit's OSDI models."""
+    found = [Path(os.environ[name]) / ".spiceinit" for name in ("SIGNOFF_DIR", "SPICE_USERINIT_DIR")
+             if os.environ.get(name)]
+    target = Path(folder) / ".spiceinit"
+    lines = None
+    for candidate in found:
+        if candidate.is_file() and candidate.resolve() != target.resolve():
+            lines = candidate.read_text().splitlines()
+            break
+    if lines is None:
+        models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+        lines = ["set ng_nomodcheck", *(f"osdi {path}" for path in sorted(models.glob("*.osdi")))]
+    lines = [line for line in lines if "num_threads" not in line] + ["set num_threads=1"]
+    target.write_text("\n".join(lines) + "\n")
+
+
+def run_spice(folder, deck_name, text):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spice_init(folder)
+    (folder / deck_name).write_text(text)
+    if shutil.which("ngspice") is None:
+        raise NoiseEngineError("ngspice is not on the path")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()))
+    try:
+        done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True, text=True,
+                              timeout=RUN_LIMIT, env=environment)
+    except subprocess.TimeoutExpired:
+        raise NoiseEngineError(f"ngspice did not finish {folder / deck_name} within {RUN_LIMIT} s") from None
+    log = done.stdout + done.stderr
+    (folder / Path(deck_name).with_suffix(".log")).write_text(log)
+    if done.returncode or re.search(r"^\s*error", log, re.I | re.M) or "aborted" in log:
+        raise NoiseEngineError(f"ngspice failed on {folder / deck_name} with exit {done.returncode}; see its .log")
+    return log
+
+
+def deck_head(title, header, netlist):
+    return [f"* {title}", f".include {Path(header).resolve()}", ".option sparse",
+            f".include {Path(netlist).resolve()}", ""]
+
+
+def lo_deck(header, netlist, source_peak):
+    stop = LO_SETTLE + LO_WINDOW
+    bench = [line if not line.startswith("vlo ") else f"vlo los 0 dc 0 sin(0 {source_peak:.9g} {LO_FREQUENCY:g})"
+             for line in crosscheck.frozen_bench() if not line.startswith(("vsa", "lsa", "vsb", "lsb"))]
+    return "\n".join([*deck_head("bhmix lo level at the bases, generated by irismixsizer.noise_engine",
+                                 header, netlist), *bench, "", ".control", "set wr_singlescale", "set wr_vecnames",
+                      f"tran {LO_STEP:.9g} {stop:.9g}",
+                      "linearize v(xdut.loa) v(xdut.lob) v(xdut.vb)",
+                      "wrdata lo.txt v(xdut.loa) v(xdut.lob) v(xdut.vb)", ".endc", ".end", ""])
+
+
+def lo_level(folder, header, netlist, source_peak):
+    """Peak of the LO fundamental at LOA and LOB, their mean, from a short transient."""
+    run_spice(folder, "lo.sp", lo_deck(header, netlist, source_peak))
+    waveform = measure.read_waveform(Path(folder) / "lo.txt")
+    peaks = [measure.tone(waveform.time, waveform.column(name), LO_FREQUENCY, LO_SETTLE, LO_WINDOW).amplitude
+             for name in ("v(xdut.loa)", "v(xdut.lob)")]
+    return sum(peaks) / 2
+
+
+def phase_deck(header, netlist, lo_peak, theta, harmonics):
+    top = harmonics * LO_FREQUENCY
+    lines = [*deck_head("bhmix frozen lo noise point, generated by irismixsizer.noise_engine", header, netlist),
+             *crosscheck.frozen_bench(), *[element for _, element, _ in GATEWAYS.values() if element], "",
+             ".control", "set filetype=ascii", *crosscheck.frozen_levels(lo_peak, theta),
+             f"noise v(outp,outn) vrf lin 1 {BASEBAND:g} {BASEBAND:g} 1", "setplot noise1", "write noise.raw all"]
+    for name, (source, _, port) in GATEWAYS.items():
+        lines += [f"alter {other} acmag = {int(other == source)}" for other, _, _ in GATEWAYS.values()]
+        lines += [f"ac lin {harmonics + 1} {BASEBAND:g} {top + BASEBAND:g}",
+                  f"let port = {port}", "let out = v(outp)-v(outn)", f"write {name}_upper.raw port out",
+                  f"ac lin {harmonics} {LO_FREQUENCY - BASEBAND:g} {top - BASEBAND:g}",
+                  f"let port = {port}", f"write {name}_lower.raw port"]
+    return "\n".join([*lines, ".endc", ".end", ""])
+
+
+def run_phase(folder, header, netlist, lo_peak, index, theta, harmonics):
+    run_spice(folder, "phase.sp", phase_deck(header, netlist, lo_peak, theta, harmonics))
+    noise = {name: float(abs(values[0])) for name, values in read_raw(Path(folder) / "noise.raw").items()}
+    paths = {}
+    for name in GATEWAYS:
+        upper, lower = (vectors(Path(folder) / f"{name}_{band}.raw", size, names)
+                        for band, size, names in (("upper", harmonics + 1, ("port", "out")),
+                                                  ("lower", harmonics, ("port",))))
+        paths[name] = {"upper": upper["port"], "lower": np.concatenate([[np.nan], lower["port"]]),
+                       "output": upper["out"][0]}
+    return index, noise, paths
+
+
+def vectors(path, size, names):
+    """Named vectors of a raw file, each of size points. ngspice writes a voltage vector x as v(x)."""
+    table = read_raw(path)
+    found = {}
+    for name in names:
+        value = table.get(name, table.get(f"v({name})"))
+        if value is None or value.size != size:
+            raise NoiseEngineError(f"{path}: no vector {name} of {size} points")
+        found[name] = value
+    return found
+
+
+def sweep(folder, header, netlist, lo_peak, count=PHASES, workers=WORKERS):
+    """The frozen LO points spread over the workers, each in its own run folder."""
+    harmonics = count - 1
+    folder = Path(folder)
+    jobs = list(enumerate(crosscheck.phases(count)))
+
+    def worker(number):
+        return [run_phase(folder / f"worker{number}", header, netlist, lo_peak, index, theta, harmonics)
+                for index, theta in jobs[number::workers]]
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = [item for part in pool.map(worker, range(workers)) for item in part]
+    return [result[1:] for result in sorted(results, key=lambda item: item[0])]
+
+
+def engine(points, instances):
+    """Folded bands of each group, the gain envelope and the list of weighted groups."""
+    groups = [group_densities(noise, instances) for noise, _ in points]
+    transfer = {name: {part: np.array([paths[name][part] for _, paths in points]) for part in
+                       ("upper", "lower", "output")} for name in GATEWAYS}
+    bands = {}
+    for group in GROUPS:
+        density = np.array([value[group] for value in groups])
+        gateway = WEIGHTED.get(group)
+        if gateway is None:
+            bands[group] = fold(np.sqrt(density))
+            continue
+        path = transfer[gateway]
+        upper, lower = band_weights(path["upper"].T, path["lower"].T, path["upper"][:, 0])
+        lower[0] = 1
+        bands[group] = fold(signed_envelope(density, path["output"]), upper, lower)
+    source = transfer["source"]
+    gain = source["output"] / source["upper"][:, 0]
+    return bands, gain
+
+
+# the paper's model at the same point
+
+def kit_base_resistance(units, corner="hbt_typ", kit=None):
+    """rbx + rbi of one npn13G2 (Nx = 1) from the kit's VBIC card, over units in parallel."""
+    kit = Path(kit or Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models")
+    try:
+        model = (kit / "sg13g2_hbt_mod.lib").read_text(errors="replace")
+        corners = (kit / "cornerHBT.lib").read_text(errors="replace")
+    except OSError as error:
+        raise NoiseEngineError(f"cannot read the kit's HBT models: {error}") from None
+    section = re.search(rf"^\.lib\s+{corner}\s*$(.*?)^\.endl", corners, re.M | re.S | re.I)
+    scale = section and re.search(r"vbic_rbx\s*=\s*([0-9.eE+-]+)", section[1])
+    if not scale:
+        raise NoiseEngineError(f"cornerHBT.lib holds no vbic_rbx in {corner}")
+    total = 0.0
+    for name in ("rbx", "rbi"):
+        found = re.search(rf"^\+\s*{name}\s*=\s*'([0-9.eE+-]+)\*\(4/Nx\)\*\*([0-9.]+)\*vbic_rbx'", model, re.M)
+        if not found:
+            raise NoiseEngineError(f"sg13g2_hbt_mod.lib holds no {name} of the expected form")
+        total += float(found[1]) * 4 ** float(found[2]) * float(scale[1])
+    return total / units
+
+
+def paper(argv):
+    parser = argparse.ArgumentParser(prog="irismixsizer.noise_engine paper")
+    parser.add_argument("--lo-peak-mv", type=float, required=True)
+    parser.add_argument("--current-ma", type=float, default=1.5)
+    parser.add_argument("--units", type=int, default=32)
+    args = parser.parse_args(argv)
+    resistance = kit_base_resistance(args.units)
+    result = noise.paper_noise_figure(args.lo_peak_mv / 1e3, args.current_ma / 1e3, resistance)
+    print(f"base_resistance_ohm = {resistance:.4f}")
+    print(f"alpha = {args.lo_peak_mv / 1e3 / (2 * theory.thermal_voltage(noise.ROOM)):.4f}")
+    for name in ("nf_one_sideband", "nf_dsb", "nf_dsb_signal_bands"):
+        print(f"{name}_db = {result[name]:.4f}")
+    for name in ("shot", "base_resistance"):
+        print(f"share_{name}_pct = {100 * result[name] / result['total']:.4f}")
+    return 0
+
+
+# command bench
+
+def source_peak(path=SIZES):
+    try:
+        return float(tomllib.loads(Path(path).read_text())["bench"]["lo_amplitude_v"])
+    except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise NoiseEngineError(f"{path}: no [bench] lo_amplitude_v ({error})") from None
+
+
+def analyse(folder, header, netlist, lo_source, count=PHASES, lo_peak=None):
+    instances = cell_lines(netlist)
+    if lo_peak is None:
+        lo_peak = lo_level(Path(folder) / "lo", header, netlist, lo_source)
+    bands, gain = engine(sweep(folder, header, netlist, lo_peak, count), instances)
+    result = figures(bands)
+    result["lo_peak_mv"] = 1e3 * lo_peak
+    result["static_gain_db"] = 20 * math.log10(abs(coefficients(gain)[2]))
+    return result, bands
+
+
+def environment_paths():
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+    if missing:
+        raise NoiseEngineError(f"{', '.join(missing)} not set")
+    header, netlist, folder = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                                                                    "SIGNOFF_DIR"))
+    for path in (header, netlist):
+        if not path.is_file():
+            raise NoiseEngineError(f"{path} does not exist")
+    return header, netlist, folder
+
+
+def bench(argv):
+    parser = argparse.ArgumentParser(prog="irismixsizer.noise_engine bench")
+    parser.add_argument("--phases", type=int, default=PHASES)
+    args = parser.parse_args(argv)
+    header, netlist, folder = environment_paths()
+    result, _ = analyse(folder, header, netlist, source_peak(), args.phases)
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    commands = {"bench": bench, "paper": paper}
+    if not argv or argv[0] not in commands:
+        print(f"usage: python -m irismixsizer.noise_engine {{{','.join(commands)}}} ...", file=sys.stderr)
+        return 2
+    try:
+        return commands[argv[0]](argv[1:])
+    except (NoiseEngineError, measure.MeasureError, crosscheck.CrosscheckError) as error:
+        print(f"irismixsizer.noise_engine: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,86 @@
+import math
+
+import numpy as np
+import pytest
+
+from irismixsizer import crosscheck
+from irismixsizer.crosscheck import CrosscheckError
+
+
+def envelope(a0, a2, a4, count=crosscheck.PHASES):
+    theta = crosscheck.phases(count)
+    return a0 + a2 * np.cos(2 * theta) + a4 * np.cos(4 * theta)
+
+
+@pytest.mark.parametrize("a2", [3.0, -3.0])
+def test_conversion_gain_is_half_the_cos_2theta_term(a2):
+    assert crosscheck.conversion_gain(envelope(1.5, a2, 0.7)) == pytest.approx(abs(a2) / 2, rel=1e-12)
+
+
+def test_conversion_gain_ignores_the_mean_and_the_fourth_harmonic():
+    assert crosscheck.conversion_gain(envelope(5.0, 0.0, 2.0)) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_conversion_gain_of_a_switching_envelope():
+    # a gain that is +1 for |cos θ| > 1/√2 and -1 elsewhere has a cos 2θ term of 4/π
+    theta = crosscheck.phases(4096)
+    gains = np.where(np.abs(np.cos(theta)) > 1 / math.sqrt(2), 1.0, -1.0)
+    assert crosscheck.conversion_gain(gains) == pytest.approx(2 / math.pi, rel=1e-3)
+
+
+@pytest.mark.parametrize("gains", [[1.0, 2.0, 3.0], [1.0, float("nan"), 2.0, 3.0], [[1.0, 2.0], [3.0, 4.0]]])
+def test_conversion_gain_rejects_bad_envelopes(gains):
+    with pytest.raises(CrosscheckError):
+        crosscheck.conversion_gain(gains)
+
+
+@pytest.mark.parametrize("count", [3, 0, True, 4.0])
+def test_phases_need_a_whole_count_of_four_or_more(count):
+    with pytest.raises(CrosscheckError, match="phases"):
+        crosscheck.phases(count)
+
+
+def test_parse_static_reads_complex_gains():
+    text = "\n".join(f"static {k} {k + 0.5:.3e} {-k:.3e}" for k in range(4)) + "\nother line\n"
+    assert crosscheck.parse_static(text, 4) == [complex(k + 0.5, -k) for k in range(4)]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("static 0 1.0 0.0\nstatic 1 1.0 0.0\nstatic 2 1.0 0.0\n", "3 of 4 phases"),
+    ("static 0 1.0 0.0\nstatic 1 1.0 0.0\nstatic 2 1.0 0.0\nstatic 3 one 0.0\n", "cannot read"),
+    ("static 0 1.0\nstatic 1 1.0 0.0\nstatic 2 1.0 0.0\nstatic 3 1.0 0.0\n", "cannot read"),
+    ("", "0 of 4 phases"),
+])
+def test_parse_static_rejects_missing_and_garbled_lines(text, message):
+    with pytest.raises(CrosscheckError, match=message):
+        crosscheck.parse_static(text, 4)
+
+
+@pytest.mark.parametrize("first, second", [(11.0, 10.0), (10.0, 11.0)])
+def test_verdict_at_the_tolerance_in_both_orders(first, second):
+    assert crosscheck.verdict(first, second, 1.0)[1] == "within"
+    assert crosscheck.verdict(first, second, 0.999)[1] == "MISS"
+
+
+def test_static_deck_freezes_both_lo_bases(tmp_path):
+    run = tmp_path / "run.sp"
+    run.write_text("* run\n.lib models tt\n.param vdd=1.2\n.include cells.spice\nvdd vdd 0 {vdd}\n.end\n")
+    deck = crosscheck.static_deck(run, 0.1, 4)
+    assert deck.startswith("* run\n.lib models tt\n.param vdd=1.2\n.include cells.spice\n")
+    assert deck.count("ac lin 1 1e+07 1e+07") == 4
+    levels = [0.1 * math.cos(theta) for theta in crosscheck.phases(4)]
+    for level in levels:
+        assert f"alter vsa dc = {level:.9g}" in deck and f"alter vsb dc = {level:.9g}" in deck
+    assert "lsa nsa xdut.loa 1" in deck and "vsa nsa xdut.vb dc 0" in deck
+
+
+def test_static_deck_needs_the_cell_include(tmp_path):
+    run = tmp_path / "run.sp"
+    run.write_text("* run\n.lib models tt\n")
+    with pytest.raises(CrosscheckError, match="cells.spice"):
+        crosscheck.static_deck(run, 0.1)
+
+
+def test_missing_run_fails(tmp_path, capsys):
+    assert crosscheck.main(["--run", str(tmp_path / "none"), "--out", str(tmp_path / "out.md")]) == 1
+    assert "does not exist" in capsys.readouterr().err

@@ -1,0 +1,21 @@
+# Attempts on nf_dsb
+
+The DSB noise figure is measured by the `noise` command bench on the extracted netlist (`irismixsizer.noise_engine`). The limit is 14 dB at every corner. The starting point is the design of `design/bhmix.sizes.toml` before the attempts below, with the figures from `signoff run signoff/bhmix.toml` on 2026-12-23.
+
+| Corner | nf_dsb_db | pairs | tails | bleeders | RT | source | loads |
+|---|---|---|---|---|---|---|---|
+| typ | 13.48 | 40.7% | 26.1% | 13.8% | 10.2% | 5.3% | 3.5% |
+| slow | 14.36 | 39.6% | 28.2% | 14.9% | 8.5% | 4.4% | 3.9% |
+| fast | 12.77 | 41.2% | 24.3% | 12.9% | 11.9% | 6.1% | 3.2% |
+| slow_lowres | 13.78 | 42.5% | 24.6% | 14.0% | 10.1% | 4.8% | 3.6% |
+| fast_highres | 13.41 | 38.9% | 27.9% | 13.8% | 10.1% | 5.5% | 3.5% |
+
+The shares are of the total output noise at 10 MHz. Only the slow corner misses, by 0.36 dB, so an attempt needs about 8% less added noise there. The tail current at the slow corner is 16% below typical, because the reference follows 1/R of the rppd corner and the MOS corner, which sets IQ RL constant for the gain but raises every noise source relative to the signal.
+
+Each attempt below changes one thing from the starting point and is measured at the slow corner with `signoff sim signoff/bhmix.toml noise --corner slow` on the extracted netlist, in a copy of the repository.
+
+## Attempt 1: LO drive at the plan's +1.5 dBm
+
+The bench LO was raised from 0.65 V to 0.751 V peak open-circuit, the plan's +1.5 dBm available from 50 Ω, which gave 132.8 mV at LOA against 114.9 mV. Section 3 of "Nonlinear Analysis of Bipolar Harmonic Mixer for Direct Conversion Receivers" puts the least NF at a larger LO than the gain peak (Figure 10), so a harder drive was expected to fold less pair noise.
+
+Result: 14.34 dB at the slow corner (−0.02 dB). The pair share fell from 39.6% to 35.6% but the tail share rose from 28.2% to 32.4%, because the tail noise reaches the output in proportion to the mean of tanh² of the LO, which grows with the drive. Not kept.
