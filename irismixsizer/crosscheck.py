@@ -70,7 +70,8 @@ def static_deck(run_deck, lo_peak, count=PHASES):
     if not match:
         raise CrosscheckError(f"{run_deck}: no '.include cells.spice' line ends the header")
     header = text[:match.end()]
-    lines = [header, "", *frozen_bench(), "", ".control"]
+    # the static operating points did not converge under KLU, which the noise engine avoids in the same way
+    lines = [header, ".option sparse", "", *frozen_bench(), "", ".control"]
     for index, theta in enumerate(phases(count)):
         lines += [*frozen_levels(lo_peak, theta),
                   f"ac lin 1 {measure.CONVERSION_BASEBAND:g} {measure.CONVERSION_BASEBAND:g}",
@@ -114,10 +115,12 @@ def corners(run, wanted):
     return list(wanted)
 
 
-def static_gain(folder, lo_peak, count=PHASES):
+def static_gain(folder, lo_peak, count=PHASES, spiceinit=None):
     deck = folder / "static.sp"
     deck.write_text(static_deck(folder / "run.sp", lo_peak, count))
-    environment = dict(os_environment(), PDK="ihp-sg13g2")
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    if spiceinit is not None:
+        environment["SPICE_USERINIT_DIR"] = str(Path(spiceinit).resolve())
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=600,
                           env=environment)
     (folder / "static.log").write_text(done.stdout + done.stderr)
@@ -126,21 +129,22 @@ def static_gain(folder, lo_peak, count=PHASES):
     return conversion_gain(parse_static(done.stdout, count))
 
 
-def os_environment():
-    environment = dict(os.environ)
-    spice = Path("build/signoff/bhmix/spice")
-    if (spice / ".spiceinit").is_file():
-        environment["SPICE_USERINIT_DIR"] = str(spice.resolve())
-    return environment
+def spice_folder(run):
+    """The run's own start-up file, which loads the kit's compiled models."""
+    folder = Path(run) / "spice"
+    if not (folder / ".spiceinit").is_file():
+        raise CrosscheckError(f"{folder}/.spiceinit does not exist: the run folder is not a signoff run")
+    return folder
 
 
 def report(run, wanted=("typ",)):
     run = Path(run)
     rows, misses = [], 0
+    spiceinit = spice_folder(run)
     for corner in corners(run, wanted):
         folder = run / "spec" / "conversion" / corner
         figures = measure.conversion(measure.read_waveform(folder / "conversion.txt"))
-        estimate = 20 * math.log10(static_gain(folder, figures["lo_peak_mv"] / 1e3))
+        estimate = 20 * math.log10(static_gain(folder, figures["lo_peak_mv"] / 1e3, spiceinit=spiceinit))
         difference, state = verdict(figures["gain_db"], estimate, GAIN_TOLERANCE_DB)
         misses += state == "MISS"
         rows.append(f"| {corner} | gain_db | {figures['gain_db']:.2f} | {estimate:.2f} (static LO, "

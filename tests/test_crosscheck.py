@@ -84,3 +84,10 @@ def test_static_deck_needs_the_cell_include(tmp_path):
 def test_missing_run_fails(tmp_path, capsys):
     assert crosscheck.main(["--run", str(tmp_path / "none"), "--out", str(tmp_path / "out.md")]) == 1
     assert "does not exist" in capsys.readouterr().err
+
+
+def test_run_without_its_start_up_file_fails(tmp_path, capsys):
+    (tmp_path / "spec" / "conversion" / "typ").mkdir(parents=True)
+    (tmp_path / "spec" / "conversion" / "typ" / "conversion.txt").write_text("time\n")
+    assert crosscheck.main(["--run", str(tmp_path), "--out", str(tmp_path / "out.md")]) == 1
+    assert ".spiceinit does not exist" in capsys.readouterr().err

@@ -2,7 +2,15 @@
 
 irismixsizer sizes a balanced bipolar harmonic mixer from the closed-form analysis of "Nonlinear Analysis of Bipolar Harmonic Mixer for Direct Conversion Receivers" (IEICE Transactions on Electronics, 2005) and proves the sizes on one block, `bhmix`, in IHP SG13G2. The block, its benches and its layout are generated from one sizes file, `design/bhmix.sizes.toml`.
 
-The block is described in [doc/bhmix.md](doc/bhmix.md). The design review and the cases raised against the plan are tracked in [doc/design_review.rst](doc/design_review.rst), and the CI time budget in [doc/ci_budget.md](doc/ci_budget.md).
+| Document | Contents |
+|---|---|
+| [doc/bhmix.md](doc/bhmix.md) | the block, its ports, its circuit and its operating point over the corners |
+| [doc/benches.md](doc/benches.md) | the benches, the measurement and the second routes |
+| [doc/noise.md](doc/noise.md) | the noise engine and the DSB noise figure, with the attempts in [doc/attempts/nf_dsb.md](doc/attempts/nf_dsb.md) |
+| [doc/theory.md](doc/theory.md) | the paper's analysis by two routes, and the figures in `doc/figures/` |
+| [doc/crosscheck.md](doc/crosscheck.md) | bench figures against their second routes (generated) |
+| [doc/design_review.rst](doc/design_review.rst) | the findings of both reviews of the plan and what covers each |
+| [doc/ci_budget.md](doc/ci_budget.md) | measured time of every CI step |
 
 ## Set-up and use
 
@@ -15,7 +23,7 @@ Both commands start from a fresh clone and do all the set-up (a virtual environm
 
 `.ci/run` installs what it needs and then runs `make check`.
 
-Other targets: `make netlist` (render into `build/`), `make layout`, `make test`, `make signoff`, and `make views`, which copies the freshly rendered netlist and benches over the committed ones in `cells/` and `benches/` after a change of sizes or templates.
+Other targets: `make netlist` (render into `build/`), `make layout`, `make test`, `make signoff`, `make views`, which copies the freshly rendered netlist and benches over the committed ones in `cells/` and `benches/` after a change of sizes or templates, and `make crosscheck`, which compares the gain and IIP3 of the last signoff run with their second routes. `irismixsizer theory` prints the paper's worked examples and writes the figures of `doc/figures/`.
 
 ## Tools that the project needs
 
@@ -28,9 +36,9 @@ The limits are `signoff/bhmix.limits.toml`, a copy of the locked specification, 
 | Path | Contents |
 |---|---|
 | `design/bhmix.sizes.toml` | the sizes, with the name of what made them |
-| `irismixsizer/` | the Python package: sizes schema, netlist rendering, command line |
+| `irismixsizer/` | the Python package: sizes schema, netlist rendering, theory, measurement, noise engine, command line |
 | `irismixsizer/templates/` | jinja2 templates of the cell and of every bench |
 | `cells/bhmix.spice`, `benches/*.sp` | generated netlist and benches, committed, and held equal to a fresh render by signoff's rebuilt check |
 | `layout/bhmix.py` | the KLayout layout generator |
 | `signoff/` | signoff configuration, locked limits and the open rows |
-| `tests/` | tests of the tool, with their inputs in `tests/cases/` |
+| `tests/` | tests of the tool, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |

@@ -15,19 +15,21 @@ Every bench is an ngspice deck rendered from a template in `irismixsizer/templat
 
 The transient step is 100 ns / 8192 = 12.20703125 ps, and `linearize` puts every waveform on that grid before `wrdata` writes it. Each figure is taken over a 100 ns window, which holds a whole number of periods of every tone used (10 to 50 MHz, 1.2 GHz, 2.41, 2.43 and 2.44 GHz), so a single DFT bin gives each tone without leakage. A window that is not coherent, not on the grid or not inside the file stops the measurement.
 
-| Bench | Windows start at | Levels | Run length |
+| Bench | Windows (start, length) | Levels | Run length |
 |---|---|---|---|
-| conversion | 50, 162.5, 275 ns | LO nominal, −3 dB, +3 dB | 375 ns |
-| twotone | 150, 262.5, 375 ns | −35, −30, −25 dBm available for each tone | 475 ns |
+| conversion | 50 ns for 100 ns, 162.5 ns for 25 ns, 200 ns for 25 ns | LO nominal, −3 dB, +3 dB | 225 ns |
+| twotone | 50, 162.5 and 275 ns, each for 100 ns | −25, −30, −35 dBm available for each tone | 375 ns |
 
-A level changes over 2.5 ns at the end of a window and has 10 ns to settle before the next one. The two-tone products lie near −85 dBm at the lowest level. In a window from 50 ns at the fast corner, the drift that follows the start of the LO at 0 s read the IM3 about 2 dB high and bent the IM3 slope to 2.75, so the two-tone bench waits 150 ns. Tightening reltol to 1e-4 did not move the products, so they are not a solver floor.
+A level changes over 2.5 ns at the end of a window and has 10 ns to settle before the next one. The conversion gain is read at 10 MHz from a 2.41 GHz tone in the 100 ns nominal window. The flatness is read at 40 MHz from a second tone at 2.44 GHz, for which 25 ns is coherent, so the two short windows keep the run, and every fault that reruns it, short. The 2.41 GHz tone stops after the nominal window, because a 25 ns window is not coherent for it.
+
+The two-tone levels run from the highest down. The IM3 of the lowest level lies near −85 dBm at the output. In a window from 50 ns at the fast corner, the drift of the bias after the LO starts at 0 s read that IM3 about 2 dB high and bent the IM3 slope to 2.75, while the same level held to 200 ns read it within 0.5 dB of its settled value from 150 ns on. Tightening reltol to 1e-4 did not move the products, so they are not a solver floor. The highest level, whose IM3 lies near −55 dBm, now takes the first window.
 
 ## Figures
 
 | Bench | Figure | Definition |
 |---|---|---|
 | conversion | `gain_db` | 20 log of the 10 MHz output over the 2.41 GHz input, differential, in the nominal window |
-| conversion | `flatness_db` | greatest minus least gain of the three LO windows (stretch row) |
+| conversion | `flatness_db` | greatest minus least 40 MHz gain of the three LO windows (stretch row) |
 | conversion | `lo_peak_mv` | 1.2 GHz amplitude at LOA in the nominal window |
 | conversion | `idd_ma` | average supply current over the nominal window |
 | conversion | `emitter_min_v` | lowest voltage of EA and EB over the nominal window |
@@ -49,3 +51,5 @@ A free-fit slope more than 0.25 from its order stops the fit. For IM3 that fails
 |---|---|---|
 | `gain_db` | static LO: LOA and LOB frozen at VB + V_LO cos θ_k at 16 phases over half a period (held through 1 H, each loop returning to VB), an .ac run at 10 MHz at each phase, and half the cos 2θ coefficient of the gain envelope, with V_LO the bench's `lo_peak_mv` | 1.0 dB, because the static runs see the pairs at 10 MHz and miss their roll-off at 2.41 GHz |
 | `iip3_dbm` | `iip3_direct_dbm` of the same run | 0.5 dB |
+
+`doc/crosscheck.md` was made from the extracted runs of `signoff sim signoff/bhmix.toml conversion` and `signoff sim signoff/bhmix.toml twotone` at the typical corner of the committed design, gathered into one run folder.

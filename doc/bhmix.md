@@ -27,10 +27,17 @@ RFP and RFN must be driven through a low-resistance winding between them (a balu
 | LO coupling | two cap_cmim units from LO to each of LOA and LOB, and rppd RT from LOA and LOB to VB | keep the LO source off the base bias |
 | RF bias | 2 kΩ rppd from RFP and RFN to VB | common mode of the RF bases |
 | reference | subthreshold beta multiplier with a cascoded output device and a start-up branch | reference current close to n VT ln 8 / R |
-| mirrors | PMOS mirrors from the reference into the tail, bleeder and VB branches | every current in proportion to the reference |
-| VB generator | one replica unit on a replica tail, an error amplifier, a PMOS pass device, a 50 µA sink and 25 pF of MIM decoupling | VB = VBE + a target emitter voltage |
+| mirrors | PMOS mirrors from the reference into the tail reference, the cascode bias, the VB target and the VB amplifier | every current in proportion to the reference |
+| tail reference | one 10 µm NMOS finger with one unit of the tail degeneration, at 11 times the reference current | sets NTAIL; each tail is 32 such units in width |
+| tail units | NMOS on NTAIL with one degeneration unit: the replica tail, the bleeder reference sink and the VB sink | one unit of tail current (IQ / 32) each |
+| bleeder reference | PMOS diode with one unit of the bleeder's source resistor, fed by one tail unit | each bleeder is 22 such units, so it carries 22/32 of IQ at every corner |
+| VB generator | one replica unit on a replica tail, an error amplifier, a PMOS pass device, a one-unit sink and 25 pF of MIM decoupling | VB = VBE + a target emitter voltage |
 
 The reference current is set by an rppd resistor, and every load, degeneration and target resistor is rppd too, so IQ RL and the target emitter voltage do not move with the resistor corner. The reference device is cascoded because its drain otherwise follows VDD, and at a ΔVGS of about 70 mV even its small drain-induced barrier lowering moved the current by 7% over the supply range.
+
+The start-up branch senses NTAIL. A small NMOS on NTAIL holds the start-up gate low whenever the tail reference carries current, and a weak long PMOS pulls it up otherwise, which turns on the device that pulls PB down. An earlier version sensed NB1 with a device as wide as the reference's. In a layout with 40 µm fingers its leakage held the start-up gate at 0.32 V at fast_highres, where the operating point settled at 0.73 mA instead of 3 mA.
+
+Every MOS finger is 10 µm wide or less, and the sizes schema refuses wider ones. A probe of the kit's sg13_lv models at fixed bias showed that a single finger does not scale with its width above about 10 µm: a 55 µm PMOS finger carried 1.2 times the current of a 5 µm one, and a 40 µm NMOS finger 6 times that of a 10 µm one. An attempt with 40 µm fingers to cut simulation time put every corner into a wrong bias state.
 
 The VB generator keeps the lowest emitter voltage of the pairs at the target. The replica unit runs at the full tail current of one unit (IQ / 32), which is the current of a conducting unit at the LO trough, and its emitter is compared with a target voltage made by the reference current in an rppd resistor. The amplifier is a PMOS pair with a diode load, whose current is mirrored into a PMOS diode that drives the pass device as a current mirror. Every node of the loop other than VB is at low impedance, so the VB decoupling sets the dominant pole. An earlier version with a two-stage amplifier driving the pass gate from a high-impedance node oscillated at about 1.7 MHz with ±45 mV on VB after a supply ramp. The sink sets the pass device's minimum current, so that its leakage at the fast corner cannot lift VB.
 
@@ -38,17 +45,17 @@ VB must also be a low impedance at the LO frequency, because the LO current of b
 
 ## Operating point
 
-From `signoff sim signoff/bhmix.toml conversion --schematic` on the schematic netlist, LO on at 0.65 V peak open-circuit from 50 Ω (about +0.2 dBm available), averages over the 100 ns window. These are schematic figures. The figures after extraction are in `spec/table.md`, written by each `signoff run`.
+From `signoff sim signoff/bhmix.toml conversion` and `twotone` on the extracted netlists of the committed design, on 2026-12-23, LO on at 0.65 V peak open-circuit from 50 Ω (about +0.2 dBm available), averages over the 100 ns nominal window. Each `signoff run` writes the figures it judged to `spec/table.md`.
 
-| Corner | IDD (mA) | VB (V) | lowest emitter (V) | outputs (V) | bleeder VSD (V) | lowest tail VDS (V) |
-|---|---|---|---|---|---|---|
-| typ | 3.148 | 1.010 | 0.231 | 0.707 | 0.270 | 0.174 |
-| slow | 2.587 | 0.973 | 0.182 | 0.574 | 0.320 | 0.134 |
-| fast | 3.771 | 1.036 | 0.265 | 0.851 | 0.210 | 0.201 |
-| slow_lowres | 3.200 | 0.979 | 0.192 | 0.548 | 0.347 | 0.140 |
-| fast_highres | 3.055 | 1.024 | 0.251 | 0.879 | 0.182 | 0.191 |
+| Corner | IDD (mA) | gain (dB) | IIP3 (dBm) | LOA peak (mV) | VB (V) | lowest emitter (V) | outputs (V) | bleeder VSD (V) | lowest tail VDS (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 3.194 | 12.05 | −3.52 | 110.6 | 1.036 | 0.256 | 0.706 | 0.260 | 0.167 |
+| slow | 2.636 | 11.03 | −3.07 | 115.0 | 0.988 | 0.199 | 0.610 | 0.264 | 0.122 |
+| fast | 3.804 | 12.61 | −3.89 | 106.5 | 1.066 | 0.293 | 0.816 | 0.247 | 0.195 |
+| slow_lowres | 3.252 | 11.26 | −3.41 | 106.3 | 0.990 | 0.201 | 0.593 | 0.280 | 0.121 |
+| fast_highres | 3.082 | 12.32 | −3.70 | 115.2 | 1.055 | 0.282 | 0.835 | 0.229 | 0.188 |
 
-The supply current spreads by +20% and −18% about the typical value, mostly because the tail current follows 1/R of the rppd reference (±10%) and the weak-inversion slope of the reference devices. That spread is by design, since the gain depends on IQ RL, but it leaves the fast corner 6% below the 4 mA limit.
+The supply current spreads by +19% and −17% about the typical value, mostly because the tail current follows 1/R of the rppd reference (±10%) and the weak-inversion slope of the reference devices. That spread is by design, since the gain depends on IQ RL, but it leaves the fast corner 5% below the 4 mA limit. The DSB noise figure is in `doc/noise.md`. The gain flatness over ±3 dB of LO (a stretch row of 1 dB) is 1.06 to 1.60 dB, so that stretch row is missed at every corner.
 
 ## Bench conventions
 

@@ -34,43 +34,29 @@ command = ".venv/bin/python -m irismixsizer.noise_engine bench"
 cell = "bhmix"
 ```
 
-A copy of signoff/bhmix.toml with this entry passed `signoff validate`. The bench has not yet been run by `signoff run`.
+The bench is part of signoff/bhmix.toml and runs in every `signoff run`.
 
 ## Results on the extracted netlist
 
-Each row was made by
+From `signoff sim signoff/bhmix.toml noise` on the extracted netlists of the committed design, on 2026-12-23. The limit is 14 dB (max). The resizing that brought the slow corner under the limit is in `doc/attempts/nf_dsb.md`.
 
-    SIGNOFF_DIR=/tmp/noise_work/corner/CORNER SIGNOFF_HEADER=/tmp/noise_work/runs/CORNER/header.spice \
-    SIGNOFF_NETLIST=/tmp/noise_work/runs/CORNER/cells.spice .venv/bin/python -m irismixsizer.noise_engine bench
+| corner | nf_dsb_db | nf_ssb_db | static gain (dB) | V_LO (mV) | pairs | tails | bleeders | RT | source | loads | bench load |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 13.13 | 16.14 | 12.81 | 110.6 | 43.2 | 21.8 | 14.4 | 10.9 | 5.7 | 3.7 | 0.4 |
+| slow | 13.98 | 17.00 | 11.96 | 115.0 | 42.3 | 23.8 | 15.6 | 9.1 | 4.8 | 4.0 | 0.5 |
+| fast | 12.45 | 15.46 | 13.24 | 106.5 | 43.5 | 20.1 | 13.4 | 12.6 | 6.6 | 3.4 | 0.3 |
+| slow_lowres | 13.47 | 16.48 | 12.19 | 106.3 | 44.8 | 20.6 | 14.5 | 10.7 | 5.2 | 3.7 | 0.3 |
+| fast_highres | 13.03 | 16.04 | 12.89 | 115.1 | 41.5 | 23.2 | 14.4 | 10.7 | 6.0 | 3.7 | 0.4 |
 
-on copies of the run folders of the signoff run in build/signoff/bhmix/spec/conversion (header.spice is run.sp up to its `.include cells.spice` line, cells.spice the extracted bhmix). The limit is 14 dB (max).
+The group columns are shares of the total output noise in percent. Bias, RF bias resistors, LO port and wiring together stay under 0.1%. The slow corner meets the limit by 0.02 dB, so the row has no margin there.
 
-| corner | nf_dsb_db | nf_ssb_db | static gain (dB) | V_LO (mV) | pairs | bleeders | tails | loads | RT | source | bench load | others |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 22.60 | 25.61 | -10.60 | 110.7 | 20.7 | 36.8 | 28.7 | 10.9 | 1.2 | 0.7 | 1.0 | 0.01 |
-| slow | 24.91 | 27.92 | -12.30 | 115.1 | 17.3 | 39.6 | 28.2 | 12.5 | 0.8 | 0.4 | 1.3 | 0.00 |
-| fast | 20.68 | 23.69 | -9.04 | 106.5 | 23.9 | 33.8 | 29.0 | 9.6 | 1.9 | 1.0 | 0.8 | 0.01 |
-| slow_lowres | 22.60 | 25.61 | -9.50 | 106.4 | 21.7 | 34.9 | 28.9 | 11.6 | 1.3 | 0.6 | 1.0 | 0.01 |
-| fast_highres | not run to the end | | | | | | | | | | | |
-
-The group columns are shares of the total output noise in percent. Others are bias, RF bias resistors, LO port and wiring together.
-
-The four corners that ran miss the limit by 6.7 to 10.9 dB. The engine's run at fast_highres had not finished when this table was written, and the conversion bench of the same signoff run found no operating point there. The design in that run is far from its first-cut operating point. The conversion bench of the same run measured a supply current of 0.75 mA at typ (against 3.2 mA of planned tails), a bleeder source-drain voltage of 24 mV, and a conversion gain of −14.8 dB, where the static method gives −10.6 dB. With the tails starved the pairs' transconductance is small, so the output noise of the bleeders, tails and loads, which does not scale with the gain, dominates. The design was not changed.
+The static gain is 0.76 dB above the transient conversion gain at the typical corner (`doc/crosscheck.md`), because the frozen runs see the pairs at 10 MHz. The NF divides the output noise by the source's signal-band part, and both come from the same frozen runs, so the 10 MHz view enters both.
 
 ## Comparison with the paper's model
 
 `python -m irismixsizer.noise_engine paper --lo-peak-mv 110.69` evaluates the paper's model (irismixsizer.noise) at IQ = 1.5 mA per pair, the LO at LOA of the typical corner (α = 2.14) and rb = 3.37 Ω, which is (rbx + rbi) of one npn13G2 with Nx = 1 from the kit's VBIC card at hbt_typ, over 32 units. It gives 8.65 dB by equation (33), 7.57 dB DSB with the source folded through every band, and 6.19 dB DSB with the source in the signal bands only. Shot noise is 89% of its output noise and rb 11%.
 
-The engine's figure for the core alone, the pairs and the source, is the DSB figure with the other groups removed, 22.60 + 10 log((20.67 + 0.66) / 100) = 15.9 dB at typ. The difference of about 8 dB has these causes.
-
-| Cause | Effect |
-|---|---|
-| the pairs in the run carry far less than 1.5 mA (0.75 mA of supply for the whole block) | the source's part falls with IQ² and the shot noise with IQ, so the figure rises as 1/IQ |
-| the engine's pair group holds re, the collector and substrate resistances and the base current shot noise with finite β, which the model omits or idealises | adds noise |
-| the balun passes the source at f_b and at every band weighted by its transfer, where the model folds it through every band at full weight | small at f_b, where the balun is a short |
-| the engine's source and pair noise see the pairs at 10 MHz, the model has no frequency dependence | none between the two, both are static |
-
-A comparison at the planned operating point needs a design that reaches it.
+The engine's figure for the core alone, the pairs and the source with every other group removed, is 13.13 + 10 log((43.18 + 5.71) / 100) = 10.0 dB at typ, 2.4 dB above the model's 7.57 dB. The engine's pair group holds noise that the model omits or idealises: the emitter, collector and substrate resistances and the base current shot noise at the finite β of the kit's VBIC card. The engine's source sees the balun, which passes the source at each band by its transfer, where the model folds the source through every band at full weight. The rest of the block, the tails, bleeders, RT and loads, adds another 3.1 dB, which the model does not hold.
 
 ## Tests
 
@@ -78,4 +64,4 @@ tests/test_noise_engine.py holds the closed-form cases. A gain g0 + g2 cos 2θ w
 
 ## Not done
 
-The trnoise check with the real LO (`make noise-check`) is not written and has not been run, so doc/noise_check.md does not exist. The bench has not been run inside `signoff run` or `signoff sim`.
+The trnoise check with the real LO (`make noise-check`) is not written and has not been run, so doc/noise_check.md does not exist, and the row `sizer:trnoise_check` stays open.

@@ -19,3 +19,19 @@ Each attempt below changes one thing from the starting point and is measured at 
 The bench LO was raised from 0.65 V to 0.751 V peak open-circuit, the plan's +1.5 dBm available from 50 Ω, which gave 132.8 mV at LOA against 114.9 mV. Section 3 of "Nonlinear Analysis of Bipolar Harmonic Mixer for Direct Conversion Receivers" puts the least NF at a larger LO than the gain peak (Figure 10), so a harder drive was expected to fold less pair noise.
 
 Result: 14.34 dB at the slow corner (−0.02 dB). The pair share fell from 39.6% to 35.6% but the tail share rose from 28.2% to 32.4%, because the tail noise reaches the output in proportion to the mean of tanh² of the LO, which grows with the drive. Not kept.
+
+## Attempt 2: more tail degeneration, with VB raised to keep the headroom
+
+The tail source resistors were lengthened from 5.3 µm to 8.0 µm of the 1 µm unit (about 1.5 times the resistance, 45 Ω to 68 Ω for each pair), and the target resistor of the VB generator from 200 µm to 224 µm, which raises VB by about 28 mV, so that the tail NMOS keeps its drain-source voltage. The noise current of a degenerated tail falls as the degeneration grows, and the resistor's own share with it.
+
+Result: 13.98 dB at the slow corner (−0.38 dB). The tail share fell from 28.2% to 23.8%. At the slow corner the conversion gain rose from 10.67 dB to 11.03 dB, the lowest emitter voltage from 0.180 V to 0.199 V, and the lowest tail drain-source voltage was 0.122 V. Kept.
+
+## Attempt 3: attempt 2 with RT of 16.5 Ω and the LO at +1.5 dBm
+
+RT was widened from 13 µm to 20 µm (25 Ω to 16.5 Ω) to cut its noise share, and the bench LO was raised to 0.751 V to make up the lower impedance at the LO pin.
+
+Result: 14.06 dB at the slow corner, 0.08 dB worse than attempt 2. The RT share fell from 9.1% to 7.4%, but LOA reached only 104 mV against 115 mV, and the pair share rose from 42.3% to 46.4%. Not kept.
+
+## State
+
+The committed design is attempt 2. `signoff sim signoff/bhmix.toml noise` on its extracted netlists gives 13.13 dB (typ), 13.98 dB (slow), 12.45 dB (fast), 13.47 dB (slow_lowres) and 13.03 dB (fast_highres), so the row is met at every corner with 0.02 dB to spare at the slow corner. A further step of the same kind needs headroom that 1.08 V barely leaves: at the slow corner the lowest tail drain-source voltage is 0.122 V, and VB sits at 0.988 V, 92 mV below the supply, across the VB generator's pass device.
