@@ -48,6 +48,13 @@ class NoiseEngineError(ValueError):
 
 # folding
 
+def kit_root():
+    """The kit folder from PDK_ROOT, which must be set; no path is assumed."""
+    if not os.environ.get("PDK_ROOT"):
+        raise NoiseEngineError("PDK_ROOT is not set, so the kit's models cannot be found")
+    return Path(os.environ["PDK_ROOT"])
+
+
 def coefficients(samples):
     """Fourier coefficients c_0 to c_(K-1) of an envelope even in theta, from its K samples at the phases."""
     samples = np.asarray(samples, dtype=complex)
@@ -259,7 +266,7 @@ def spice_init(folder):
             lines = candidate.read_text().splitlines()
             break
     if lines is None:
-        models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+        models = kit_root() / "ihp-sg13g2/libs.tech/ngspice/osdi"
         lines = ["set ng_nomodcheck", *(f"osdi {path}" for path in sorted(models.glob("*.osdi")))]
     lines = [line for line in lines if "num_threads" not in line] + ["set num_threads=1"]
     target.write_text("\n".join(lines) + "\n")
@@ -390,7 +397,7 @@ def engine(points, instances):
 
 def kit_base_resistance(units, corner="hbt_typ", kit=None):
     """rbx + rbi of one npn13G2 (Nx = 1) from the kit's VBIC card, over units in parallel."""
-    kit = Path(kit or Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models")
+    kit = Path(kit or kit_root() / "ihp-sg13g2/libs.tech/ngspice/models")
     try:
         model = (kit / "sg13g2_hbt_mod.lib").read_text(errors="replace")
         corners = (kit / "cornerHBT.lib").read_text(errors="replace")

@@ -16,9 +16,9 @@ The run below is `.ci/run` on a clean clone of commit 4b313fe, with an empty HOM
 | signoff: lvs | 17 s |
 | signoff: pex | 16 s |
 | signoff: spec (conversion, twotone, noise and startup at five corners) | 1539 s |
-| signoff: faults (no_degeneration and half_load, each rerunning the conversion bench at five corners) | FAULTS_S s |
-| signoff as a whole | SIGNOFF_S s |
-| total | TOTAL |
+| signoff: faults (no_degeneration and half_load, each rerunning the conversion bench at five corners) | 936 s, and failed: the half_load copy found no operating point at the slow corner under KLU |
+| signoff as a whole | 2476 s, SIGNOFF FAIL |
+| total | 42 min 57 s |
 
 ## Cost of one bench run
 
