@@ -5,7 +5,7 @@ SIZES := design/bhmix.sizes.toml
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 TIMED := scripts/timed
 
-.PHONY: run check setup netlist layout test signoff pending views op crosscheck clean
+.PHONY: run check setup netlist layout test signoff pending views op crosscheck noise-check clean
 
 run: setup
 	$(MAKE) --no-print-directory netlist
@@ -61,3 +61,11 @@ crosscheck:
 
 clean:
 	rm -rf build
+
+# the trnoise check of the noise engine with the real LO, on the extracted typ netlist of the last signoff run,
+# outside CI; writes doc/noise_check.md and fails when the transient and the engine differ by more than the tolerance
+NOISE_CHECK_WORKERS ?= 2
+NOISE_CHECK_RUN ?= build/signoff/bhmix
+noise-check:
+	$(PY) -m irismixsizer.noise_check --run $(NOISE_CHECK_RUN) --corner typ --seeds 4 --length-ns 1000 \
+		--workers $(NOISE_CHECK_WORKERS)
