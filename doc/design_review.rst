@@ -49,7 +49,7 @@ First review
      - The transient benches of the plan needed 21 to 113 minutes of CI on two cores.
      - serious
      - Tones on a 10 MHz grid with 100 ns coherent windows, levels stepped inside one run, one level for each Monte Carlo sample, and the trnoise check outside the gate.
-     - ``doc/ci_budget.md`` holds the time of every CI step and of one extracted conversion run, and CI prints the time of every step. The extracted netlist carries every MOS finger as its own PSP instance, which set most of the cost, so the bias was rebuilt with fewer fingers (every finger stays at 10 µm, see ``doc/bhmix.md``), KLU is the solver, and the flatness windows are 25 ns at 40 MHz.
+     - ``doc/ci_budget.md`` holds the time of every CI step and of one extracted conversion run, and CI prints the time of every step. The extracted netlist carries every MOS finger as its own PSP instance, which set most of the cost, so the bias was rebuilt with fewer fingers (every finger stays at 10 µm, see ``doc/bhmix.md``), the flatness windows are 25 ns at 40 MHz. KLU was the solver until the half_load fault copy found no operating point under it at the slow corner; every run now uses the sparse solver.
    * - 8
      - A sizes file without a load width rendered an empty value, ngspice accepted ``rppd w= l=10u``, and LVS does not compare resistor bodies, so a wrong load passed everything.
      - moderate
@@ -64,7 +64,7 @@ First review
      - The static-LO noise method evaluates every network at 10 MHz, so a source whose path differs at the folded bands is folded with the wrong weight.
      - moderate
      - Each source's Fourier coefficients are weighted by its path's transfer at each band.
-     - ``tests/test_noise_engine.py``: a closed-form time-varying case and an ideal cell run through the whole engine. The noise engine weights the source, the RF bias resistors, RT and the loads and bleeders by their paths' transfer at each folded band (``doc/noise.md``). The trnoise run is not built yet (pending ``sizer:trnoise_check``).
+     - ``tests/test_noise_engine.py``: a closed-form time-varying case and an ideal cell run through the whole engine. The noise engine weights the source, the RF bias resistors, RT and the loads and bleeders by their paths' transfer at each folded band (``doc/noise.md``). ``make noise-check`` compares the engine with a transient of the extracted block with the real LO and trnoise sources, outside the gate; its first run is in ``doc/noise_check.md`` (0.35 dB below the engine, tolerance 1 dB).
 
 Second review
 -------------

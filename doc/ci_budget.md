@@ -2,23 +2,27 @@
 
 CI runs `.ci/run`, which installs the virtual environment and then runs `make check`. Every step prints its wall time, and `make check` repeats them at the end. The limit is 60 minutes on a two-core machine.
 
-## Measured run
+## Measured runs
 
-The run below is `.ci/run` on a clean clone of commit 4b313fe, with an empty HOME, pinned to two cores with `taskset -c 0,1` on the 8-core development machine, on 2026-12-23.
+The project's CI on record ran commit 4a94eca, when KLU was still the solver: netlist 0.4 s, layout 5.7 s, tests 26.1 s and signoff 920.4 s (spec 603 s, faults 316 s), 1032 s in all. Its faults check failed, because the half_load copy found no operating point under KLU at the slow corner, so conversion_gain errored there instead of failing. KLU was dropped in commit e8bb9b8, and every transient now uses ngspice's default sparse solver.
+
+The run below is `.ci/run` on a clean clone of commit e8bb9b8, with an empty HOME, pinned to two cores with `taskset -c 0,1` on the 8-core development machine, on 2026-12-23. Five ngspice runs of the trnoise check and a smoke run of it were on the other six cores for most of it, so the simulation steps ran slower than on an idle machine.
 
 | Step | Wall time |
 |---|---|
-| install (venv and Python packages from PyPI) | 68 s |
-| netlist (render the cell and the benches) | 0.4 s |
-| layout (KLayout generator) | 4.3 s |
-| tests (pytest, 501 passed and 3 listed misses) | 27.7 s |
-| signoff: drc | 35 s |
-| signoff: lvs | 17 s |
-| signoff: pex | 16 s |
-| signoff: spec (conversion, twotone, noise and startup at five corners) | 1539 s |
-| signoff: faults (no_degeneration and half_load, each rerunning the conversion bench at five corners) | 936 s, and failed: the half_load copy found no operating point at the slow corner under KLU |
-| signoff as a whole | 2476 s, SIGNOFF FAIL |
-| total | 42 min 57 s |
+| install (venv and Python packages from PyPI) | 48 s |
+| netlist (render the cell and the benches) | 0.2 s |
+| layout (KLayout generator) | 3.6 s |
+| tests (pytest, 502 passed and 3 listed misses) | 17.7 s |
+| signoff: drc | 143 s |
+| signoff: lvs | 5 s |
+| signoff: pex | 5 s |
+| signoff: spec (conversion, twotone, noise and startup at five corners) | 1986 s |
+| signoff: faults (no_degeneration and half_load, each rerunning the conversion bench at five corners) | 1410 s, both caught |
+| signoff as a whole | 3396 s, SIGNOFF OPEN (lef and the trim rows open) |
+| total | 57 min 46 s |
+
+That run came within 2.3 minutes of the limit. The sparse solver costs about 35% more than KLU (178 s against 131 s for one conversion run below), which puts the project's CI at about 1300 s on its own machine, scaled from the run on record; that figure is an estimate, not a measurement.
 
 ## Cost of one bench run
 
@@ -35,7 +39,7 @@ Magic extracts every finger of a multi-finger MOS as its own PSP instance, and t
 
 ## What keeps CI inside the budget
 
-- KLU is the solver of every transient (`[spice] options`). The noise bench and the static runs of `make crosscheck` use the sparse solver, because `.noise` does not run with KLU and the frozen operating points did not converge with it.
+- Every run uses ngspice's default sparse solver. KLU was faster, but under it the half_load fault copy found no operating point at the slow corner, `.noise` does not run with it, and the frozen operating points of the noise engine and the crosscheck did not converge with it.
 - The conversion bench lasts 225 ns: 50 ns of settling, the 100 ns gain window and two 25 ns flatness windows at 40 MHz. The faults rerun this bench.
 - The two-tone bench steps its three levels inside one 375 ns run, highest first.
 - The trnoise check and the crosscheck run outside CI.

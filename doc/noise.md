@@ -1,6 +1,6 @@
 # Noise engine and DSB NF
 
-ngspice has no periodic noise analysis, so `irismixsizer.noise_engine` freezes the LO. LOA and LOB are held at VB + V_LO cos θ_k through 1 H inductors whose loops return to VB, at 16 phases over half an LO period. The inductors are open at 10 MHz and at every folded band, so RT, the LO coupling capacitors and the LO port keep their own impedance and noise. VB is not held. It stays on its own generator and decoupling. At each phase one ngspice run (sparse solver, since .noise does not run with KLU, and one thread) does `.noise` at 10 MHz with the contribution of every device, and `.ac` runs that give the gain envelope from RFP−RFN to the output and the transfer of four paths at f_b and at n f_LO ± f_b for n = 1 to 15. The phases are spread over two worker processes, each in its own run folder.
+ngspice has no periodic noise analysis, so `irismixsizer.noise_engine` freezes the LO. LOA and LOB are held at VB + V_LO cos θ_k through 1 H inductors whose loops return to VB, at 16 phases over half an LO period. The inductors are open at 10 MHz and at every folded band, so RT, the LO coupling capacitors and the LO port keep their own impedance and noise. VB is not held. It stays on its own generator and decoupling. At each phase one ngspice run (sparse solver and one thread) does `.noise` at 10 MHz with the contribution of every device, and `.ac` runs that give the gain envelope from RFP−RFN to the output and the transfer of four paths at f_b and at n f_LO ± f_b for n = 1 to 15. The phases are spread over two worker processes, each in its own run folder.
 
 Devices are grouped by their model and the nets of their terminals in the cell netlist, so the grouping works on the extracted netlist, where instances are renumbered. The groups are pairs, bleeders (PMOS and source resistors), tails (NMOS and degeneration), loads, RT, bias (everything else in the cell, the VB replica and the HBT dummies included), RF bias resistors, source (the 50 Ω RF source), LO port (the bench's 50 Ω source and termination), bench load (the 20 kΩ across the outputs) and wiring (parasitic resistors). The device contributions must add up to ngspice's total within 1e-6, or the run fails.
 
@@ -62,6 +62,19 @@ The engine's figure for the core alone, the pairs and the source with every othe
 
 tests/test_noise_engine.py holds the closed-form cases. A gain g0 + g2 cos 2θ with the source and a series resistor gives DSB NF = (R_S + R_n)(g0² + g2²/2) / (R_S g2²/2) in closed form, and with g0 = 0 and no added noise DSB is 0 dB and SSB 3.01 dB, so a lost sideband, a factor of 2 between DSB and SSB or a wrong Parseval sum fails. An ideal linear time-varying cell (tests/cases/noise/ideal_cell.spice: two tanh pairs of noiseless controlled sources, RT, RF bias resistors and loads) is run through the whole engine in ngspice in under a second and matches a hand result within 0.2% for every group, with the balun transfer in closed form and the gain's harmonics from the quadrature route of irismixsizer.noise. Its RT share (about 55%) shows that the static drive keeps RT's noise. Garbled and missing raw files, an ngspice error, a missing ngspice, a device that cannot be placed and a device sum just past its 1e-6 tolerance must fail. No test is listed as a miss.
 
+## Check with trnoise and the real LO
+
+`make noise-check` (irismixsizer.noise_check) tests the engine against a transient in which the LO is real. It runs outside the CI gate, because trnoise gives no figure that a gate could hold from run to run, and one run takes about 40 minutes.
+
+1. The engine runs as in the bench, on the extracted netlist and header of the typical corner of a signoff run, and gives its folded output density of the pairs, tails, bleeders and RT, which hold 90% of its total.
+2. Each of ten sources is referred to one current injection at each of the 16 frozen phases: its devices' squared output noise over the squared transfer of the injection to the output at 10 MHz. The sources are the four pair transistors (collector to emitter node), the two tails (emitter node to ground), the two bleeders (VDD to the output) and the two RT resistors (VB to the LO base). For the stationary sources the referred density varies by under 2% over the phases; RT's is 4kT/RT.
+3. Five transients of 1.1 µs drive the block with the bench's LO and no RF. The devices make no noise in a transient, so each source is a trnoise voltage of rms 1 V times a table of the referred amplitude over cos θ = (v(LOA) + v(LOB) − 2 v(VB)) / 2 V_LO, injected as a current where it was referred. Four runs have seeds 1 to 4, and the fifth has every trnoise amplitude at zero to show what the solver puts at baseband.
+4. The baseband density of the output over 4 to 24 MHz (Welch, Hann window, 213 ns segments) after 100 ns of settling, averaged over the four seeds, is compared with the engine's figure, each band of which is scaled by the trnoise spectrum sinc⁴(f NT) at its frequency. The tolerance is 1 dB.
+
+The first result is in `doc/noise_check.md`: the transient lies 0.35 dB below the engine, with a standard error of 0.26 dB from the scatter of the seeds, and the floor is six orders of magnitude below. That run used a copy of the typical-corner extracted netlist and header of the clean-clone CI run of commit e8bb9b8 (`NOISE_CHECK_RUN=build/ncrun`), with five workers.
+
+What the check does and does not test. It tests the frozen-LO assumption, the folding sum and the weighting of RT and the bleeders, against the real LO-driven block, with its capacitances at every folded band. It does not test the engine's noise densities themselves, since the transient takes them from the same frozen runs: a device whose noise the kit's model gets wrong, or a source that the static drive shorts (second review, case 4), would be wrong in both. RT is not held in the transient, so RT's share is checked. A pair transistor's base resistance noise is injected at its collector, so the path of that noise through the base network at the LO bands is not tested. The loads, the source and the RF bias resistors (10% together) are not injected.
+
 ## Not done
 
-The trnoise check with the real LO (`make noise-check`) is not written and has not been run, so doc/noise_check.md does not exist, and the row `sizer:trnoise_check` stays open.
+The check has been run at the typical corner only.
