@@ -18,10 +18,8 @@ import datetime
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -85,11 +83,7 @@ def source_of(model, nets):
 def source_densities(densities, instances):
     """Squared output noise of each checked source, V^2/Hz, from one noise plot's onoise_* entries."""
     totals = dict.fromkeys(SOURCES, 0.0)
-    entries = {name[len("onoise_"):]: value for name, value in densities.items()
-               if name.startswith("onoise_") and name != "onoise_spectrum"}
-    if not entries:
-        raise NoiseCheckError("the noise plot holds no device entries")
-    for name, value in noise_engine.device_totals(entries).items():
+    for name, value in noise_engine.device_entries(densities).items():
         parts = name.split(".")
         if len(parts) < 3 or parts[1] != "xdut":
             continue
@@ -198,22 +192,18 @@ def referral_deck(header, netlist, lo_peak, theta):
 
 def referral(folder, header, netlist, lo_peak, instances, count=crosscheck.PHASES, workers=2):
     """Referred density of each source at each phase, A^2/Hz, as name -> array over the phases."""
-    jobs = list(enumerate(crosscheck.phases(count)))
 
-    def one(index, theta):
+    def one(_, job):
+        index, theta = job
         place = Path(folder) / f"phase{index:02d}"
         noise_engine.run_spice(place, "referral.sp", referral_deck(header, netlist, lo_peak, theta))
         plot = {name: float(abs(values[0])) for name, values in noise_engine.read_raw(place / "noise.raw").items()}
         output = source_densities(plot, instances)
         transfer = {name: noise_engine.vectors(place / f"t_{name}.raw", 1, ("out",))["out"][0] for name in SOURCES}
-        return index, output, transfer
+        return output, transfer
 
-    def worker(number):
-        return [one(index, theta) for index, theta in jobs[number::workers]]
-
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = sorted((item for part in pool.map(worker, range(workers)) for item in part), key=lambda x: x[0])
-    return {name: referred([output[name] for _, output, _ in results], [transfer[name] for _, _, transfer in results])
+    results = noise_engine.spread(enumerate(crosscheck.phases(count)), one, workers)
+    return {name: referred([output[name] for output, _ in results], [transfer[name] for _, transfer in results])
             for name in SOURCES}
 
 
@@ -244,19 +234,9 @@ def transient_deck(header, netlist, source_peak, lo_peak, tables, seed, length, 
 
 
 def run_transient(folder, text):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    noise_engine.spice_init(folder)
-    (folder / "run.sp").write_text(text)
-    if shutil.which("ngspice") is None:
-        raise NoiseCheckError("ngspice is not on the path")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()))
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    if done.returncode or re.search(r"^\s*error", log, re.I | re.M) or "aborted" in log:
-        raise NoiseCheckError(f"ngspice failed on {folder / 'run.sp'} with exit {done.returncode}; see run.log")
-    waveform = measure.read_waveform(folder / "out.txt")
+    """One transient, bounded by its length rather than by a time limit, and its band density."""
+    noise_engine.run_spice(folder, "run.sp", text, limit=None)
+    waveform = measure.read_waveform(Path(folder) / "out.txt")
     return band_density(waveform.time, waveform.differential(*measure.OUTPUT))
 
 
@@ -286,13 +266,12 @@ def check(run, corner, out, seeds, length, workers):
     tables = {name: amplitude_table(crosscheck.phases(), value) for name, value in densities.items()}
     runs = [(f"seed{seed}", seed, 1.0) for seed in range(1, seeds + 1)] + [("floor", 1, 0.0)]
 
-    def one(item):
+    def one(_, item):
         name, seed, rms = item
-        text = transient_deck(header, netlist, source_peak, lo_peak, tables, seed, length, rms)
-        return name, run_transient(out / name, text)
+        return run_transient(out / name, transient_deck(header, netlist, source_peak, lo_peak, tables, seed, length,
+                                                         rms))
 
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        found = dict(pool.map(one, runs))
+    found = dict(zip([name for name, _, _ in runs], noise_engine.spread(runs, one, workers)))
     return {"lo_peak": lo_peak, "result": result, "bands": bands, "densities": densities, "found": found}
 
 

@@ -190,15 +190,20 @@ def device_totals(densities):
     return totals
 
 
-def group_densities(densities, instances):
-    """Squared output noise of each group, V^2/Hz, from a noise plot's onoise_* entries in V/sqrt(Hz)."""
-    groups = dict.fromkeys(GROUPS, 0.0)
+def device_entries(densities):
+    """A noise plot's per-device onoise_* entries, without the onoise_ prefix and without their parts."""
     entries = {name[len("onoise_"):]: value for name, value in densities.items()
                if name.startswith("onoise_") and name != "onoise_spectrum"}
     if not entries:
         raise NoiseEngineError("the noise plot holds no device entries")
+    return device_totals(entries)
+
+
+def group_densities(densities, instances):
+    """Squared output noise of each group, V^2/Hz, from a noise plot's onoise_* entries in V/sqrt(Hz)."""
+    groups = dict.fromkeys(GROUPS, 0.0)
     total = 0.0
-    for name, value in device_totals(entries).items():
+    for name, value in device_entries(densities).items():
         parts = name.split(".")
         if len(parts) == 1:
             if name not in BENCH_GROUPS:
@@ -272,7 +277,8 @@ def spice_init(folder):
     target.write_text("\n".join(lines) + "\n")
 
 
-def run_spice(folder, deck_name, text):
+def run_spice(folder, deck_name, text, limit=RUN_LIMIT):
+    """One ngspice run of text in its own folder with one thread; limit in seconds, or None for none."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spice_init(folder)
@@ -282,9 +288,9 @@ def run_spice(folder, deck_name, text):
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()))
     try:
         done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True, text=True,
-                              timeout=RUN_LIMIT, env=environment)
+                              timeout=limit, env=environment)
     except subprocess.TimeoutExpired:
-        raise NoiseEngineError(f"ngspice did not finish {folder / deck_name} within {RUN_LIMIT} s") from None
+        raise NoiseEngineError(f"ngspice did not finish {folder / deck_name} within {limit} s") from None
     log = done.stdout + done.stderr
     (folder / Path(deck_name).with_suffix(".log")).write_text(log)
     if done.returncode or re.search(r"^\s*error", log, re.I | re.M) or "aborted" in log:
@@ -357,19 +363,28 @@ def vectors(path, size, names):
     return found
 
 
-def sweep(folder, header, netlist, lo_peak, count=PHASES, workers=WORKERS):
-    """The frozen LO points spread over the workers, each in its own run folder."""
-    harmonics = count - 1
-    folder = Path(folder)
-    jobs = list(enumerate(crosscheck.phases(count)))
+def spread(items, work, workers=WORKERS):
+    """work(worker, item) for every item, the items dealt in turn to the workers; results in item order."""
+    items = list(items)
 
     def worker(number):
-        return [run_phase(folder / f"worker{number}", header, netlist, lo_peak, index, theta, harmonics)
-                for index, theta in jobs[number::workers]]
+        return [(index, work(number, items[index])) for index in range(number, len(items), workers)]
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = [item for part in pool.map(worker, range(workers)) for item in part]
-    return [result[1:] for result in sorted(results, key=lambda item: item[0])]
+    return [result for _, result in sorted(results, key=lambda item: item[0])]
+
+
+def sweep(folder, header, netlist, lo_peak, count=PHASES, workers=WORKERS):
+    """The frozen LO points spread over the workers, each worker in its own run folder."""
+    harmonics = count - 1
+    folder = Path(folder)
+
+    def work(number, job):
+        index, theta = job
+        return run_phase(folder / f"worker{number}", header, netlist, lo_peak, index, theta, harmonics)[1:]
+
+    return spread(enumerate(crosscheck.phases(count)), work, workers)
 
 
 def engine(points, instances):

@@ -6,6 +6,7 @@ import pytest
 
 from irismixsizer import crosscheck, measure, noise_check
 from irismixsizer.noise_check import NOISE_STEP, NoiseCheckError
+from irismixsizer.noise_engine import NoiseEngineError
 
 
 # devices to sources
@@ -79,7 +80,7 @@ def test_source_densities_fail_when_a_source_is_empty():
 
 
 def test_source_densities_fail_on_an_empty_plot():
-    with pytest.raises(NoiseCheckError, match="no device entries"):
+    with pytest.raises(NoiseEngineError, match="no device entries"):
         noise_check.source_densities({"onoise_spectrum": 1.0}, instances())
 
 

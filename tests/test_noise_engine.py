@@ -328,3 +328,8 @@ def test_ideal_cell_matches_the_hand_result(tmp_path):
     # the static drive holds LOA through 1 H, so RT keeps its share
     assert result["share_rt_pct"] == pytest.approx(100 * groups["rt"] / total, rel=2e-3)
     assert result["share_rt_pct"] > 40
+
+
+def test_spread_deals_the_items_in_turn_and_keeps_their_order():
+    found = noise_engine.spread("abcdefg", lambda worker, item: (worker, item), workers=3)
+    assert found == [(index % 3, item) for index, item in enumerate("abcdefg")]
