@@ -62,10 +62,13 @@ crosscheck:
 clean:
 	rm -rf build
 
-# the trnoise check of the noise engine with the real LO, on the extracted typ netlist of the last signoff run,
-# outside CI; writes doc/noise_check.md and fails when the transient and the engine differ by more than the tolerance
+# the trnoise check of the noise engine with the real LO, on the extracted netlist of one corner of a signoff run,
+# outside CI; writes NOISE_CHECK_DOC and fails when the transient and the engine differ by more than the tolerance
 NOISE_CHECK_WORKERS ?= 2
 NOISE_CHECK_RUN ?= build/signoff/bhmix
+NOISE_CHECK_CORNER ?= typ
+NOISE_CHECK_DOC ?= doc/noise_check.md
 noise-check:
-	$(PY) -m irismixsizer.noise_check --run $(NOISE_CHECK_RUN) --corner typ --seeds 4 --length-ns 1000 \
-		--workers $(NOISE_CHECK_WORKERS)
+	$(PY) -m irismixsizer.noise_check --run $(NOISE_CHECK_RUN) --corner $(NOISE_CHECK_CORNER) --seeds 4 \
+		--length-ns 1000 --workers $(NOISE_CHECK_WORKERS) --out build/noise_check_$(NOISE_CHECK_CORNER) \
+		--doc $(NOISE_CHECK_DOC)

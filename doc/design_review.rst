@@ -94,7 +94,7 @@ The second review read the plan and the specification without simulating. Each c
    * - 4
      - Ideal static sources on LOA and LOB in the noise engine short the noise of RT and the DAC, so NF reads low.
      - fixed
-     - The noise engine holds LOA and LOB at VB plus the frozen LO through 1 H, with each loop returning to VB, so RT keeps its noise and VB carries none of the holding current. The ideal cell of ``tests/test_noise_engine.py`` checks the RT share against a hand result, and on the extracted block RT carries 8 to 12% of the output noise.
+     - The noise engine holds LOA and LOB at VB plus the frozen LO through 1 H, with each loop returning to VB, so RT keeps its noise and VB carries none of the holding current. The ideal cell of ``tests/test_noise_engine.py`` checks the RT share against a hand result, and on the extracted block RT carries 8 to 12% of the output noise. The trnoise check (``doc/noise_check.md``) does not hold the LO bases, and at the typical corner its transient lies 0.35 dB below the engine for the pairs, tails, bleeders and RT together.
    * - 5
      - The residual offset is signed and the row has only a maximum, so a large negative residual passes.
      - not built yet

@@ -9,7 +9,7 @@ irismixsizer sizes a balanced bipolar harmonic mixer from the closed-form analys
 | [doc/noise.md](doc/noise.md) | the noise engine and the DSB noise figure, with the attempts in [doc/attempts/nf_dsb.md](doc/attempts/nf_dsb.md) |
 | [doc/theory.md](doc/theory.md) | the paper's analysis by two routes, and the figures in `doc/figures/` |
 | [doc/crosscheck.md](doc/crosscheck.md) | bench figures against their second routes (generated) |
-| [doc/noise_check.md](doc/noise_check.md) | the noise engine against a transient with trnoise sources and the real LO (generated) |
+| [doc/noise_check.md](doc/noise_check.md), [doc/noise_check_slow.md](doc/noise_check_slow.md) | the noise engine against a transient with trnoise sources and the real LO, at the typical and slow corners (generated) |
 | [doc/design_review.rst](doc/design_review.rst) | the findings of both reviews of the plan and what covers each |
 | [doc/ci_budget.md](doc/ci_budget.md) | measured time of every CI step |
 
@@ -24,7 +24,7 @@ Both commands start from a fresh clone and do all the set-up (a virtual environm
 
 `.ci/run` installs what it needs and then runs `make check`.
 
-Other targets: `make netlist` (render into `build/`), `make layout`, `make test`, `make signoff`, `make views`, which copies the freshly rendered netlist and benches over the committed ones in `cells/` and `benches/` after a change of sizes or templates, `make crosscheck`, which compares the gain and IIP3 of the last signoff run with their second routes, and `make noise-check`, which compares the noise engine with a transient of the extracted block at the typical corner in which trnoise sources stand for the dominant devices (outside CI: about 45 minutes with five workers on an 8-core machine, and by the same run's times about two hours on two cores). `irismixsizer theory` prints the paper's worked examples and writes the figures of `doc/figures/`.
+Other targets: `make netlist` (render into `build/`), `make layout`, `make test`, `make signoff`, `make views`, which copies the freshly rendered netlist and benches over the committed ones in `cells/` and `benches/` after a change of sizes or templates, `make crosscheck`, which compares the gain and IIP3 of the last signoff run with their second routes, and `make noise-check`, which compares the noise engine with a transient of the extracted block in which trnoise sources stand for the dominant devices (outside CI; the typical corner of `build/signoff/bhmix` unless `NOISE_CHECK_CORNER` and `NOISE_CHECK_RUN` say otherwise, with `NOISE_CHECK_WORKERS` runs at a time; about 45 minutes with five workers on an 8-core machine, and by the same run's times about two hours on two cores). `irismixsizer theory` prints the paper's worked examples and writes the figures of `doc/figures/`.
 
 ## Tools that the project needs
 

@@ -6,23 +6,23 @@ CI runs `.ci/run`, which installs the virtual environment and then runs `make ch
 
 The project's CI on record ran commit 4a94eca, when KLU was still the solver: netlist 0.4 s, layout 5.7 s, tests 26.1 s and signoff 920.4 s (spec 603 s, faults 316 s), 1032 s in all. Its faults check failed, because the half_load copy found no operating point under KLU at the slow corner, so conversion_gain errored there instead of failing. KLU was dropped in commit e8bb9b8, and every transient now uses ngspice's default sparse solver.
 
-The run below is `.ci/run` on a clean clone of commit e8bb9b8, with an empty HOME, pinned to two cores with `taskset -c 0,1` on the 8-core development machine, on 2026-12-23. Five ngspice runs of the trnoise check and a smoke run of it were on the other six cores for most of it, so the simulation steps ran slower than on an idle machine.
+The run below is `.ci/run` on a clean clone of commit 84fa49e, with an empty HOME, pinned to two cores with `taskset -c 0,1` on the 8-core development machine, with nothing else running, on 2026-12-23.
 
 | Step | Wall time |
 |---|---|
-| install (venv and Python packages from PyPI) | 48 s |
-| netlist (render the cell and the benches) | 0.2 s |
-| layout (KLayout generator) | 3.6 s |
-| tests (pytest, 502 passed and 3 listed misses) | 17.7 s |
-| signoff: drc | 143 s |
-| signoff: lvs | 5 s |
-| signoff: pex | 5 s |
-| signoff: spec (conversion, twotone, noise and startup at five corners) | 1986 s |
-| signoff: faults (no_degeneration and half_load, each rerunning the conversion bench at five corners) | 1410 s, both caught |
-| signoff as a whole | 3396 s, SIGNOFF OPEN (lef and the trim rows open) |
-| total | 57 min 46 s |
+| install (venv and Python packages from PyPI) | 55 s |
+| netlist (render the cell and the benches) | 0.3 s |
+| layout (KLayout generator) | 4.6 s |
+| tests (pytest, 552 passed and 3 listed misses) | 24.6 s |
+| signoff: drc | 189 s |
+| signoff: lvs | 7 s |
+| signoff: pex | 6 s |
+| signoff: spec (conversion, twotone, noise and startup at five corners) | 1446 s |
+| signoff: faults (no_degeneration and half_load, each rerunning the conversion bench at five corners) | 836 s, both caught |
+| signoff as a whole | 2283 s, SIGNOFF OPEN (lef and the trim rows open) |
+| total | 39 min 28 s |
 
-That run came within 2.3 minutes of the limit. The sparse solver costs about 35% more than KLU (178 s against 131 s for one conversion run below), which puts the project's CI at about 1300 s on its own machine, scaled from the run on record; that figure is an estimate, not a measurement.
+An earlier clean-clone run of commit e8bb9b8 on the same two cores, while five ngspice runs of the trnoise check used the other six, took 57 min 46 s (spec 1986 s, faults 1410 s, drc 143 s), so a loaded machine can take CI close to its limit. The sparse solver costs about 35% more than KLU (178 s against 131 s for one conversion run below).
 
 ## Cost of one bench run
 

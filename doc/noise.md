@@ -75,6 +75,8 @@ The first result is in `doc/noise_check.md`: the transient lies 0.35 dB below th
 
 What the check does and does not test. It tests the frozen-LO assumption, the folding sum and the weighting of RT and the bleeders, against the real LO-driven block, with its capacitances at every folded band. It does not test the engine's noise densities themselves, since the transient takes them from the same frozen runs: a device whose noise the kit's model gets wrong, or a source that the static drive shorts (second review, case 4), would be wrong in both. RT is not held in the transient, so RT's share is checked. A pair transistor's base resistance noise is injected at its collector, so the path of that noise through the base network at the LO bands is not tested. The loads, the source and the RF bias resistors (10% together) are not injected.
 
+The slow corner, where the nf_dsb row has 0.02 dB of margin, is in `doc/noise_check_slow.md`, from `make noise-check NOISE_CHECK_CORNER=slow NOISE_CHECK_RUN=/work/ciclone/build/signoff/bhmix NOISE_CHECK_DOC=doc/noise_check_slow.md NOISE_CHECK_WORKERS=5`, on the signoff run of a clean-clone CI of commit 84fa49e. The mean of the four seeds lies 0.02 dB above the engine, but one seed read 1.9 times the mean of the other three, so the standard error is 0.76 dB. Without that seed the transient would lie 0.89 dB below the engine, still inside the tolerance. Every slow-corner transient reported a singular matrix at one HBT dummy at its operating point, which ngspice's gmin stepping resolved; the typical corner's runs did not.
+
 ## Not done
 
-The check has been run at the typical corner only.
+The check has been run at the typical and slow corners only, with four seeds each. More seeds at the slow corner would narrow its 0.76 dB standard error; they were not run.
