@@ -30,9 +30,15 @@ $(VENV)/.installed: pyproject.toml
 netlist:
 	$(PY) -m irismixsizer.cli netlist $(SIZES) --out build
 
+# The kit's PCell library writes and then deletes a preprocessed module under the temp folder, by a
+# fixed name, so two layouts drawn at once (the fault copies of a signoff run) can delete each
+# other's file. Each KLayout run therefore gets a temp folder of its own.
 layout: build/cells/bhmix.spice
-	@mkdir -p build/gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/bhmix.py -rd netlist=build/cells/bhmix.spice -rd out=build/gds/bhmix.gds
+	@mkdir -p build/gds build/tmp
+	@tmp=$$(mktemp -d "$(CURDIR)/build/tmp/klayout.XXXXXX") && \
+	echo "TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/bhmix.py -rd netlist=build/cells/bhmix.spice -rd out=build/gds/bhmix.gds" && \
+	TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/bhmix.py -rd netlist=build/cells/bhmix.spice \
+		-rd out=build/gds/bhmix.gds; status=$$?; rm -rf "$$tmp"; exit $$status
 
 build/cells/bhmix.spice: $(SIZES)
 	$(PY) -m irismixsizer.cli netlist $(SIZES) --out build
