@@ -32,7 +32,8 @@ netlist:
 
 # The kit's PCell library writes and then deletes a preprocessed module under the temp folder, by a
 # fixed name, so two layouts drawn at once (the fault copies of a signoff run) can delete each
-# other's file. Each KLayout run therefore gets a temp folder of its own.
+# other's file (fixed upstream after the kit on this machine, see doc/ci_budget.md). Each KLayout run
+# therefore gets a temp folder of its own.
 layout: build/cells/bhmix.spice
 	@mkdir -p build/gds build/tmp
 	@tmp=$$(mktemp -d "$(CURDIR)/build/tmp/klayout.XXXXXX") && \

@@ -22,7 +22,7 @@ The run below is `.ci/run` on a clean clone of commit 84fa49e, with an empty HOM
 | signoff as a whole | 2283 s, SIGNOFF OPEN (lef and the trim rows open) |
 | total | 39 min 28 s |
 
-A clean-clone run of commit 8e0a1ca (36 min 3 s) ended SIGNOFF FAIL, because the half_load copy's layout build failed: the kit's PCell library writes a preprocessed module to the temp folder under a fixed name and deletes it afterwards, and the two fault copies drew their layouts at the same time. Since then every KLayout run of `make layout` has a temp folder of its own.
+A clean-clone run of commit 8e0a1ca (36 min 3 s) ended SIGNOFF FAIL, because the half_load copy's layout build failed: the kit's PCell library writes a preprocessed module to the temp folder under a fixed name and deletes it afterwards, and the two fault copies drew their layouts at the same time. The race is known upstream (IHP-Open-PDK issue "KLayout PCell library registers zero PCells when two processes load an IHP technology concurrently", fixed there by the pull request "fix(pycell): give each process its own preprocessing directory"), but the kit on this machine predates the fix. Since then every KLayout run of `make layout` has a temp folder of its own.
 
 An earlier clean-clone run of commit e8bb9b8 on the same two cores, while five ngspice runs of the trnoise check used the other six, took 57 min 46 s (spec 1986 s, faults 1410 s, drc 143 s), so a loaded machine can take CI close to its limit. The sparse solver costs about 35% more than KLU (178 s against 131 s for one conversion run below).
 
