@@ -77,5 +77,5 @@ NOISE_CHECK_CORNER ?= typ
 NOISE_CHECK_DOC ?= doc/noise_check.md
 noise-check:
 	$(PY) -m irismixsizer.noise_check --run $(NOISE_CHECK_RUN) --corner $(NOISE_CHECK_CORNER) --seeds 4 \
-		--length-ns 1000 --workers $(NOISE_CHECK_WORKERS) --out build/noise_check_$(NOISE_CHECK_CORNER) \
+		--source-seeds 3 --length-ns 1000 --workers $(NOISE_CHECK_WORKERS) --out build/noise_check_$(NOISE_CHECK_CORNER) \
 		--doc $(NOISE_CHECK_DOC)

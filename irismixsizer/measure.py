@@ -324,23 +324,34 @@ def located(waveform, error):
     return MeasureError(f"{waveform.path}: {error}")
 
 
-def conversion(waveform):
-    """gain_db and the LO peak at the base in the nominal LO window, and flatness_db at 40 MHz over all LO levels."""
+def signal_gain(waveform, bases=(LO_BASE,)):
+    """gain_db at 10 MHz and the mean LO peak at the bases, in mV, over the nominal LO window."""
     output = waveform.differential(*OUTPUT)
     rf = waveform.differential(*INPUT)
-    base = waveform.column(LO_BASE)
     time = waveform.time
-    (start, length), *_ = CONVERSION_WINDOWS
+    start, length = CONVERSION_WINDOWS[0]
     try:
         gain = gain_db(tone(time, output, CONVERSION_BASEBAND, start, length).amplitude,
                        tone(time, rf, CONVERSION_RF, start, length).amplitude)
+        lo = [tone(time, waveform.column(base), LO_FREQUENCY, start, length).amplitude for base in bases]
+    except MeasureError as error:
+        raise located(waveform, error) from None
+    return {"gain_db": gain, "lo_peak_mv": 1e3 * float(np.mean(lo))}
+
+
+def conversion(waveform):
+    """gain_db and the LO peak at the base in the nominal LO window, and flatness_db at 40 MHz over all LO levels."""
+    figures = signal_gain(waveform)
+    output = waveform.differential(*OUTPUT)
+    rf = waveform.differential(*INPUT)
+    time = waveform.time
+    try:
         levels = [gain_db(tone(time, output, FLATNESS_BASEBAND, start, length).amplitude,
                           tone(time, rf, FLATNESS_RF, start, length).amplitude)
                   for start, length in CONVERSION_WINDOWS]
-        lo = tone(time, base, LO_FREQUENCY, start, length).amplitude
     except MeasureError as error:
         raise located(waveform, error) from None
-    return {"gain_db": gain, "flatness_db": spread(levels), "lo_peak_mv": 1e3 * lo}
+    return {"gain_db": figures["gain_db"], "flatness_db": spread(levels), "lo_peak_mv": figures["lo_peak_mv"]}
 
 
 def twotone_levels(waveform):

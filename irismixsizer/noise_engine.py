@@ -2,8 +2,6 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -11,19 +9,18 @@ from pathlib import Path
 
 import numpy as np
 
-from . import crosscheck, measure, noise, theory
+from . import frozen, measure, noise, spice, theory
+from .frozen import PHASES
+from .spice import SpiceError, kit_root
 
-PHASES = crosscheck.PHASES
 BASEBAND = measure.CONVERSION_BASEBAND
 LO_FREQUENCY = measure.LO_FREQUENCY
 SIZES = Path("design/bhmix.sizes.toml")
 WORKERS = 2
-RUN_LIMIT = 600
 
-# short transient for the LO amplitude at the bases, sampled 64 times per LO period
-LO_STEP = 1 / (64 * LO_FREQUENCY)
-LO_SETTLE = 20e-9
-LO_WINDOW = 12 / LO_FREQUENCY
+# below this the LO has not reached the bases, and no conversion can be measured
+LO_FLOOR = 1e-3
+SIGNAL_BASES = ("v(xdut.loa)", "v(xdut.lob)")
 
 GROUPS = ("pairs", "bleeders", "tails", "loads", "rt", "bias", "rf_bias", "source", "lo_port", "bench_load",
           "wiring")
@@ -48,19 +45,12 @@ class NoiseEngineError(ValueError):
 
 # folding
 
-def kit_root():
-    """The kit folder from PDK_ROOT, which must be set; no path is assumed."""
-    if not os.environ.get("PDK_ROOT"):
-        raise NoiseEngineError("PDK_ROOT is not set, so the kit's models cannot be found")
-    return Path(os.environ["PDK_ROOT"])
-
-
 def coefficients(samples):
     """Fourier coefficients c_0 to c_(K-1) of an envelope even in theta, from its K samples at the phases."""
     samples = np.asarray(samples, dtype=complex)
     if samples.ndim != 1 or samples.size < 4 or not np.all(np.isfinite(samples)):
         raise NoiseEngineError(f"an envelope needs four or more finite samples, not {samples!r}")
-    theta = crosscheck.phases(samples.size)
+    theta = frozen.phases(samples.size)
     harmonics = np.arange(samples.size)
     return np.cos(np.outer(harmonics, theta)) @ samples / samples.size
 
@@ -108,6 +98,25 @@ def band_weights(upper, lower, baseband):
     if np.any(baseband == 0) or not np.all(np.isfinite(baseband)):
         raise NoiseEngineError("a path's transfer at baseband is zero or not finite")
     return upper / baseband, np.conj(lower) / baseband
+
+
+def refer(bands, ratio):
+    """The bands with the source's signal sidebands scaled by ratio squared.
+
+    ratio is the transient conversion gain over the frozen one. The frozen runs see the pairs at
+    f_b, so they miss the pairs' response at 2 f_LO ± f_b, which the source's signal sidebands
+    pass through exactly as the RF tone does. The source's other bands keep their frozen value.
+    """
+    if isinstance(ratio, bool) or not isinstance(ratio, (int, float)) or not math.isfinite(ratio) or ratio <= 0:
+        raise NoiseEngineError(f"the ratio of the transient to the frozen conversion gain is {ratio!r}")
+    if "source" not in bands:
+        raise NoiseEngineError("the folded noise holds no source group")
+    source = np.array(bands["source"], dtype=float)
+    if source.ndim != 2 or source.shape[0] < 3 or source.shape[1] != 2:
+        raise NoiseEngineError(f"the source bands have shape {source.shape}, not one (upper, lower) pair for "
+                               "each of three or more harmonics")
+    source[2] *= ratio**2
+    return {**bands, "source": source}
 
 
 def figures(bands):
@@ -226,78 +235,6 @@ def group_densities(densities, instances):
 
 # ngspice runs
 
-def read_raw(path):
-    """Vectors of an ascii raw file as name -> array (complex where the file is)."""
-    path = Path(path)
-    if not path.is_file():
-        raise NoiseEngineError(f"{path} does not exist")
-    lines = path.read_text().splitlines()
-    try:
-        variables = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        names = [lines[start + index].split()[1] for index in range(variables)]
-        values = lines.index("Values:") + 1
-    except (StopIteration, ValueError, IndexError):
-        raise NoiseEngineError(f"{path}: cannot read the header of the raw file") from None
-    words = " ".join(lines[values:]).split()
-    if len(words) != points * (variables + 1):
-        raise NoiseEngineError(f"{path}: {len(words)} words of values, the header asks for "
-                               f"{points} points of {variables} vectors")
-    table = np.zeros((points, variables), dtype=complex)
-    for point in range(points):
-        row = words[point * (variables + 1):(point + 1) * (variables + 1)]
-        if row[0] != str(point):
-            raise NoiseEngineError(f"{path}: point {point} is labelled {row[0]!r}")
-        for index, word in enumerate(row[1:]):
-            try:
-                parts = [float(part) for part in word.split(",")]
-            except ValueError:
-                raise NoiseEngineError(f"{path}: {word!r} is not a number") from None
-            if len(parts) > 2 or not all(math.isfinite(part) for part in parts):
-                raise NoiseEngineError(f"{path}: {word!r} is not a finite number")
-            table[point, index] = complex(*parts)
-    return {name.lower(): table[:, index] for index, name in enumerate(names)}
-
-
-def spice_init(folder):
-    """A .spiceinit in the run folder with one thread for each run: signoff's, else the kit's OSDI models."""
-    found = [Path(os.environ[name]) / ".spiceinit" for name in ("SIGNOFF_DIR", "SPICE_USERINIT_DIR")
-             if os.environ.get(name)]
-    target = Path(folder) / ".spiceinit"
-    lines = None
-    for candidate in found:
-        if candidate.is_file() and candidate.resolve() != target.resolve():
-            lines = candidate.read_text().splitlines()
-            break
-    if lines is None:
-        models = kit_root() / "ihp-sg13g2/libs.tech/ngspice/osdi"
-        lines = ["set ng_nomodcheck", *(f"osdi {path}" for path in sorted(models.glob("*.osdi")))]
-    lines = [line for line in lines if "num_threads" not in line] + ["set num_threads=1"]
-    target.write_text("\n".join(lines) + "\n")
-
-
-def run_spice(folder, deck_name, text, limit=RUN_LIMIT):
-    """One ngspice run of text in its own folder with one thread; limit in seconds, or None for none."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    spice_init(folder)
-    (folder / deck_name).write_text(text)
-    if shutil.which("ngspice") is None:
-        raise NoiseEngineError("ngspice is not on the path")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()))
-    try:
-        done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True, text=True,
-                              timeout=limit, env=environment)
-    except subprocess.TimeoutExpired:
-        raise NoiseEngineError(f"ngspice did not finish {folder / deck_name} within {limit} s") from None
-    log = done.stdout + done.stderr
-    (folder / Path(deck_name).with_suffix(".log")).write_text(log)
-    if done.returncode or re.search(r"^\s*error", log, re.I | re.M) or "aborted" in log:
-        raise NoiseEngineError(f"ngspice failed on {folder / deck_name} with exit {done.returncode}; see its .log")
-    return log
-
-
 def deck_head(title, header, netlist):
     return [f"* {title}", f".include {Path(header).resolve()}", ".option sparse",
             f".include {Path(netlist).resolve()}", ""]
@@ -305,34 +242,33 @@ def deck_head(title, header, netlist):
 
 def lo_bench(source_peak):
     """The frozen bench with the LO source running at its peak and the LO bases free."""
-    return [line if not line.startswith("vlo ") else f"vlo los 0 dc 0 sin(0 {source_peak:.9g} {LO_FREQUENCY:g})"
-            for line in crosscheck.frozen_bench() if not line.startswith(("vsa", "lsa", "vsb", "lsb"))]
+    return frozen.running_bench(source_peak)
 
 
-def lo_deck(header, netlist, source_peak):
-    stop = LO_SETTLE + LO_WINDOW
-    return "\n".join([*deck_head("bhmix lo level at the bases, generated by irismixsizer.noise_engine",
-                                 header, netlist), *lo_bench(source_peak), "", ".control", "set wr_singlescale",
-                      "set wr_vecnames",
-                      f"tran {LO_STEP:.9g} {stop:.9g}",
-                      "linearize v(xdut.loa) v(xdut.lob) v(xdut.vb)",
-                      "wrdata lo.txt v(xdut.loa) v(xdut.lob) v(xdut.vb)", ".endc", ".end", ""])
+def signal_deck(header, netlist, source_peak, rf_amplitude):
+    """The bench's LO and one RF tone at 2 f_LO + f_b, over the conversion bench's settling and gain window."""
+    start, length = measure.CONVERSION_WINDOWS[0]
+    probes = " ".join([*measure.OUTPUT, *measure.INPUT, *SIGNAL_BASES])
+    return "\n".join([*deck_head("bhmix conversion of the signal sidebands, generated by irismixsizer.noise_engine",
+                                 header, netlist),
+                      *frozen.running_bench(source_peak, rf_amplitude, measure.CONVERSION_RF), "",
+                      ".control", "set wr_singlescale", "set wr_vecnames",
+                      f"tran {measure.TIME_STEP:.10g} {start + length:.10g}",
+                      f"linearize {probes}", f"wrdata signal.txt {probes}", ".endc", ".end", ""])
 
 
-def lo_level(folder, header, netlist, source_peak):
-    """Peak of the LO fundamental at LOA and LOB, their mean, from a short transient."""
-    run_spice(folder, "lo.sp", lo_deck(header, netlist, source_peak))
-    waveform = measure.read_waveform(Path(folder) / "lo.txt")
-    peaks = [measure.tone(waveform.time, waveform.column(name), LO_FREQUENCY, LO_SETTLE, LO_WINDOW).amplitude
-             for name in ("v(xdut.loa)", "v(xdut.lob)")]
-    return sum(peaks) / 2
+def signal_level(folder, header, netlist, source_peak, rf_amplitude):
+    """Conversion gain in dB and the mean LO peak at LOA and LOB in V, from the transient with the real LO."""
+    spice.run(folder, "signal.sp", signal_deck(header, netlist, source_peak, rf_amplitude))
+    found = measure.signal_gain(measure.read_waveform(Path(folder) / "signal.txt"), SIGNAL_BASES)
+    return found["gain_db"], found["lo_peak_mv"] / 1e3
 
 
 def phase_deck(header, netlist, lo_peak, theta, harmonics):
     top = harmonics * LO_FREQUENCY
     lines = [*deck_head("bhmix frozen lo noise point, generated by irismixsizer.noise_engine", header, netlist),
-             *crosscheck.frozen_bench(), *[element for _, element, _ in GATEWAYS.values() if element], "",
-             ".control", "set filetype=ascii", *crosscheck.frozen_levels(lo_peak, theta),
+             *frozen.bench(), *[element for _, element, _ in GATEWAYS.values() if element], "",
+             ".control", *frozen.levels(lo_peak, theta),
              f"noise v(outp,outn) vrf lin 1 {BASEBAND:g} {BASEBAND:g} 1", "setplot noise1", "write noise.raw all"]
     for name, (source, _, port) in GATEWAYS.items():
         lines += [f"alter {other} acmag = {int(other == source)}" for other, _, _ in GATEWAYS.values()]
@@ -344,28 +280,16 @@ def phase_deck(header, netlist, lo_peak, theta, harmonics):
 
 
 def run_phase(folder, header, netlist, lo_peak, index, theta, harmonics):
-    run_spice(folder, "phase.sp", phase_deck(header, netlist, lo_peak, theta, harmonics))
-    noise = {name: float(abs(values[0])) for name, values in read_raw(Path(folder) / "noise.raw").items()}
+    spice.run(folder, "phase.sp", phase_deck(header, netlist, lo_peak, theta, harmonics))
+    noise = {name: float(abs(values[0])) for name, values in spice.read_raw(Path(folder) / "noise.raw").items()}
     paths = {}
     for name in GATEWAYS:
-        upper, lower = (vectors(Path(folder) / f"{name}_{band}.raw", size, names)
+        upper, lower = (spice.vectors(Path(folder) / f"{name}_{band}.raw", size, names)
                         for band, size, names in (("upper", harmonics + 1, ("port", "out")),
                                                   ("lower", harmonics, ("port",))))
         paths[name] = {"upper": upper["port"], "lower": np.concatenate([[np.nan], lower["port"]]),
                        "output": upper["out"][0]}
     return index, noise, paths
-
-
-def vectors(path, size, names):
-    """Named vectors of a raw file, each of size points. ngspice writes a voltage vector x as v(x)."""
-    table = read_raw(path)
-    found = {}
-    for name in names:
-        value = table.get(name, table.get(f"v({name})"))
-        if value is None or value.size != size:
-            raise NoiseEngineError(f"{path}: no vector {name} of {size} points")
-        found[name] = value
-    return found
 
 
 def spread(items, work, workers=WORKERS):
@@ -389,7 +313,7 @@ def sweep(folder, header, netlist, lo_peak, count=PHASES, workers=WORKERS):
         index, theta = job
         return run_phase(folder / f"worker{number}", header, netlist, lo_peak, index, theta, harmonics)[1:]
 
-    return spread(enumerate(crosscheck.phases(count)), work, workers)
+    return spread(enumerate(frozen.phases(count)), work, workers)
 
 
 def engine(points, instances):
@@ -455,21 +379,37 @@ def paper(argv):
 
 # command bench
 
-def source_peak(path=SIZES):
+def bench_levels(path=SIZES):
+    """The LO source's open-circuit peak and the RF tone's amplitude of the benches, in V, from the sizes file."""
     try:
-        return float(tomllib.loads(Path(path).read_text())["bench"]["lo_amplitude_v"])
-    except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
-        raise NoiseEngineError(f"{path}: no [bench] lo_amplitude_v ({error})") from None
+        values = tomllib.loads(Path(path).read_text())["bench"]
+        levels = float(values["lo_amplitude_v"]), float(values["rf_amplitude_v"])
+    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise NoiseEngineError(f"{path}: no [bench] lo_amplitude_v and rf_amplitude_v ({error})") from None
+    if not all(math.isfinite(level) and level > 0 for level in levels):
+        raise NoiseEngineError(f"{path}: the bench levels {levels} must be positive")
+    return levels
 
 
-def analyse(folder, header, netlist, lo_source, count=PHASES, lo_peak=None):
+def analyse(folder, header, netlist, lo_source, rf_amplitude, count=PHASES, lo_peak=None):
+    """NF and the folded bands, referred to the conversion of a transient with the real LO.
+
+    The LO peak at the bases comes from the same transient unless lo_peak is given.
+    """
     instances = cell_lines(netlist)
+    signal_db, measured_peak = signal_level(Path(folder) / "signal", header, netlist, lo_source, rf_amplitude)
     if lo_peak is None:
-        lo_peak = lo_level(Path(folder) / "lo", header, netlist, lo_source)
+        if not measured_peak >= LO_FLOOR:
+            raise NoiseEngineError(f"the LO reaches the bases with {1e3 * measured_peak:.3g} mV, under "
+                                   f"{1e3 * LO_FLOOR:g} mV")
+        lo_peak = measured_peak
     bands, gain = engine(sweep(folder, header, netlist, lo_peak, count), instances)
+    static = abs(coefficients(gain)[2])
+    bands = refer(bands, 10 ** (signal_db / 20) / static)
     result = figures(bands)
     result["lo_peak_mv"] = 1e3 * lo_peak
-    result["static_gain_db"] = 20 * math.log10(abs(coefficients(gain)[2]))
+    result["static_gain_db"] = 20 * math.log10(static)
+    result["signal_gain_db"] = signal_db
     return result, bands
 
 
@@ -490,7 +430,7 @@ def bench(argv):
     parser.add_argument("--phases", type=int, default=PHASES)
     args = parser.parse_args(argv)
     header, netlist, folder = environment_paths()
-    result, _ = analyse(folder, header, netlist, source_peak(), args.phases)
+    result, _ = analyse(folder, header, netlist, *bench_levels(), args.phases)
     for name, value in result.items():
         print(f"{name} = {value:.4f}")
     return 0
@@ -504,7 +444,7 @@ def main(argv=None):
         return 2
     try:
         return commands[argv[0]](argv[1:])
-    except (NoiseEngineError, measure.MeasureError, crosscheck.CrosscheckError) as error:
+    except (NoiseEngineError, SpiceError, measure.MeasureError, frozen.FrozenError) as error:
         print(f"irismixsizer.noise_engine: {error}", file=sys.stderr)
         return 1
 

@@ -4,7 +4,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from irismixsizer import crosscheck, measure, noise_check
+from irismixsizer import frozen, measure, noise_check
 from irismixsizer.noise_check import NOISE_STEP, NoiseCheckError
 from irismixsizer.noise_engine import NoiseEngineError
 
@@ -110,7 +110,7 @@ def test_referred_density_fails_on_bad_input(density, transfer, match):
 
 
 def test_amplitude_table_runs_from_minus_one_to_one_with_flat_ends():
-    theta = crosscheck.phases(4)
+    theta = frozen.phases(4)
     density = np.array([1.0, 2.0, 3.0, 4.0]) * 1e-22
     table = noise_check.amplitude_table(theta, density)
     x = [point[0] for point in table]
@@ -231,6 +231,54 @@ def test_transient_deck_follows_the_in_phase_lo_and_holds_every_source(tmp_path)
         assert f"vnz{name} nz{name} 0 dc 0 trnoise(0 " in deck
         assert f"b{name} {plus} {minus} i = pwl(v(nx), -1, 1, 1, 2) * v(nz{name})" in deck
     assert ".option seed=3" in deck
+    assert "vrf rfs 0 dc 0 trnoise(0 " in deck
+
+
+def test_transient_deck_puts_the_source_in_series_with_its_resistor(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* typ\n.temp 27\n")
+    tables = {name: [(-1.0, 1.0), (1.0, 2.0)] for name in noise_check.SOURCES}
+    deck = noise_check.transient_deck(header, tmp_path / "cells.spice", 0.65, 0.11, tables, 3, 1e-6, 0.0, 2.5e-4)
+    assert f"vrf rfs 0 dc 0 trnoise(0.00025 {NOISE_STEP:.9g} 0 0)" in deck
+    assert "rrf rfs rfa 50" in deck and "kbal lpri lsec 0.999" in deck
+    assert deck.count("vrf ") == 1
+
+
+def test_source_amplitude_by_hand():
+    # 4kT R at 300.15 K and 50 ohm is 8.2858e-19 V^2/Hz, and trnoise gives 2 NA^2 NT
+    amplitude = noise_check.source_amplitude(300.15)
+    assert 2 * amplitude**2 * NOISE_STEP == pytest.approx(8.2858e-19, rel=1e-4)
+    assert noise_check.source_amplitude(600.3) == pytest.approx(math.sqrt(2) * amplitude, rel=1e-12)
+
+
+@pytest.mark.parametrize("text, kelvin", [("* typ\n.temp 27\n", 300.15), ("* a\n.TEMP -40\n.temp 125\n", 398.15)])
+def test_header_temperature(tmp_path, text, kelvin):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    assert noise_check.header_temperature(header) == pytest.approx(kelvin)
+
+
+@pytest.mark.parametrize("text", ["* typ\n", "* typ\n.temp warm\n", "* typ\n.temp -300\n"])
+def test_header_temperature_fails_when_missing_or_garbled(tmp_path, text):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    with pytest.raises(noise_check.NoiseCheckError, match="temp"):
+        noise_check.header_temperature(header)
+
+
+def test_mean_and_error_of_the_seeds():
+    mean, error = noise_check.mean_and_error([1.0, 3.0])
+    assert mean == 2.0
+    assert error == pytest.approx(10 * math.log10(1 + math.sqrt(2) / math.sqrt(2) / 2))
+    with pytest.raises(noise_check.NoiseCheckError, match="two or more"):
+        noise_check.mean_and_error([1.0])
+
+
+def test_frozen_source_undoes_the_referral():
+    source = np.ones((4, 2))
+    referred = noise_check.frozen_source({"source": source}, {"signal_gain_db": 11.0, "static_gain_db": 12.0})
+    assert np.allclose(referred["source"][2], 10 ** 0.1)
+    assert np.allclose(np.delete(referred["source"], 2, axis=0), 1.0)
 
 
 def test_missing_run_folder_fails(tmp_path, capsys):
@@ -238,8 +286,9 @@ def test_missing_run_folder_fails(tmp_path, capsys):
     assert "does not exist" in capsys.readouterr().err
 
 
-def test_too_few_seeds_fail(capsys):
-    assert noise_check.main(["--seeds", "1"]) == 1
+@pytest.mark.parametrize("argv", [["--seeds", "1"], ["--source-seeds", "1"]])
+def test_too_few_seeds_fail(capsys, argv):
+    assert noise_check.main(argv) == 1
     assert "two or more seeds" in capsys.readouterr().err
 
 

@@ -5,16 +5,17 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from irismixsizer import crosscheck, noise, noise_engine
+from irismixsizer import frozen, noise, noise_engine, spice
 from irismixsizer.noise_engine import NoiseEngineError
+from irismixsizer.spice import SpiceError
 from irismixsizer.theory import BOLTZMANN
 
 CASES = Path(__file__).parent / "cases" / "noise"
 KT = BOLTZMANN * 300.15
 
 
-def samples(function, count=crosscheck.PHASES):
-    return function(crosscheck.phases(count))
+def samples(function, count=frozen.PHASES):
+    return function(frozen.phases(count))
 
 
 # folding by hand
@@ -22,7 +23,7 @@ def samples(function, count=crosscheck.PHASES):
 def test_coefficients_of_a_cosine_series():
     envelope = samples(lambda theta: 1.5 + 3.0 * np.cos(2 * theta) - 0.4 * np.cos(6 * theta))
     found = noise_engine.coefficients(envelope)
-    expected = np.zeros(crosscheck.PHASES)
+    expected = np.zeros(frozen.PHASES)
     expected[[0, 2, 6]] = [1.5, 1.5, -0.2]
     assert np.allclose(found, expected, atol=1e-12)
 
@@ -37,7 +38,7 @@ def test_coefficients_need_four_samples(count, fails):
 
 
 def test_unweighted_fold_is_the_mean_square():
-    envelope = np.random.default_rng(5).normal(size=crosscheck.PHASES) + 2.0
+    envelope = np.random.default_rng(5).normal(size=frozen.PHASES) + 2.0
     assert np.sum(noise_engine.fold(envelope)) == pytest.approx(np.mean(envelope**2), rel=1e-12)
 
 
@@ -50,7 +51,7 @@ def test_fold_matches_the_quadrature_of_the_paper_model():
 
 def source_bands(g0, g2, baseband=1.0, resistance=50.0):
     envelope = samples(lambda theta: (g0 + g2 * np.cos(2 * theta)) * baseband * math.sqrt(4 * KT * resistance))
-    count = crosscheck.PHASES
+    count = frozen.PHASES
     upper, lower = noise_engine.band_weights(np.ones((count, count)), np.ones((count, count)),
                                              np.full(count, baseband))
     upper[0] = 1
@@ -78,7 +79,7 @@ def test_dsb_of_a_gain_with_a_mean_and_an_added_resistor():
 
 
 def test_weights_reach_each_band_on_its_own():
-    count = crosscheck.PHASES
+    count = frozen.PHASES
     upper = np.ones((count, count))
     lower = np.ones((count, count))
     upper[2], lower[2] = 3.0, 0.5
@@ -106,7 +107,7 @@ def test_band_weights_need_a_path_at_baseband():
 
 @pytest.mark.parametrize("signal", [0.0, -1e-30])
 def test_figures_need_the_source_in_its_signal_sidebands(signal):
-    bands = np.zeros((crosscheck.PHASES, 2))
+    bands = np.zeros((frozen.PHASES, 2))
     bands[2, 0] = signal
     with pytest.raises(NoiseEngineError, match="signal sidebands"):
         noise_engine.figures({"source": bands})
@@ -210,33 +211,45 @@ Values:
 def test_read_raw_reads_complex_vectors(tmp_path):
     path = tmp_path / "a.raw"
     path.write_text(RAW.format(last="1.0e-01,2.0e-01"))
-    table = noise_engine.read_raw(path)
+    table = spice.read_raw(path)
     assert np.allclose(table["v(port)"], [2.5 - 1j, 0.1 + 0.2j])
-    assert np.allclose(noise_engine.vectors(path, 2, ("port",))["port"], [2.5 - 1j, 0.1 + 0.2j])
+    assert np.allclose(spice.vectors(path, 2, ("port",))["port"], [2.5 - 1j, 0.1 + 0.2j])
 
 
-@pytest.mark.parametrize("last, message", [("1.0e-01,two", "not a number"), ("nan,0.0", "not a finite"),
-                                           ("", "words of values"), ("1.0,2.0 3.0", "words of values")])
+@pytest.mark.parametrize("last, message", [("1.0e-01,two", "cannot be read"), ("nan,0.0", "not a finite"),
+                                           ("", "cannot be read"), ("1.0,2.0 3.0", "cannot be read")])
 def test_read_raw_rejects_garbled_values(tmp_path, last, message):
     path = tmp_path / "a.raw"
     path.write_text(RAW.format(last=last))
-    with pytest.raises(NoiseEngineError, match=message):
-        noise_engine.read_raw(path)
+    with pytest.raises(SpiceError, match=message):
+        spice.read_raw(path)
 
 
 def test_read_raw_rejects_a_missing_or_headless_file(tmp_path):
-    with pytest.raises(NoiseEngineError, match="does not exist"):
-        noise_engine.read_raw(tmp_path / "none.raw")
+    with pytest.raises(SpiceError, match="does not exist"):
+        spice.read_raw(tmp_path / "none.raw")
     (tmp_path / "b.raw").write_text("Values:\n 0\t1.0\n")
-    with pytest.raises(NoiseEngineError, match="header"):
-        noise_engine.read_raw(tmp_path / "b.raw")
+    with pytest.raises(SpiceError, match="header"):
+        spice.read_raw(tmp_path / "b.raw")
+
+
+def test_read_raw_rejects_a_cut_binary_file(tmp_path):
+    text = RAW.format(last="1.0e-01,2.0e-01")
+    head = text[:text.index("Values:")].replace("Values:", "")
+    values = np.array([1e7, 0.0, 2.5, -1.0, 1.2e9, 0.0, 0.1, 0.2])
+    path = tmp_path / "a.raw"
+    path.write_bytes(head.encode() + b"Binary:\n" + values.tobytes())
+    assert np.allclose(spice.read_raw(path)["v(port)"], [2.5 - 1j, 0.1 + 0.2j])
+    path.write_bytes(head.encode() + b"Binary:\n" + values.tobytes()[:-8])
+    with pytest.raises(SpiceError, match="cannot be read"):
+        spice.read_raw(path)
 
 
 def test_vectors_need_every_point(tmp_path):
     path = tmp_path / "a.raw"
     path.write_text(RAW.format(last="1.0e-01,2.0e-01"))
-    with pytest.raises(NoiseEngineError, match="no vector port of 3"):
-        noise_engine.vectors(path, 3, ("port",))
+    with pytest.raises(SpiceError, match="no vector port of 3"):
+        spice.vectors(path, 3, ("port",))
 
 
 # command
@@ -266,19 +279,31 @@ needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngsp
 
 def test_missing_ngspice_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(shutil, "which", lambda name: None)
-    with pytest.raises(NoiseEngineError, match="not on the path"):
-        noise_engine.run_spice(tmp_path, "a.sp", "* a\n.end\n")
+    with pytest.raises(SpiceError, match="not on the path"):
+        spice.run(tmp_path, "a.sp", "* a\n.end\n")
 
 
 @needs_ngspice
 def test_a_failed_run_fails(tmp_path):
-    with pytest.raises(NoiseEngineError, match="ngspice failed"):
-        noise_engine.run_spice(tmp_path, "a.sp", "* a\nr1 a 0 1k\n.control\nnoise v(b) vnone lin 1 1e7 1e7\n"
+    with pytest.raises(SpiceError, match="ngspice failed"):
+        spice.run(tmp_path, "a.sp", "* a\nr1 a 0 1k\n.control\nnoise v(b) vnone lin 1 1e7 1e7\n"
                                                  ".endc\n.end\n")
 
 
-def ideal_expected(lo_peak):
-    """Output noise of each group of the ideal cell by hand, with the quadrature route for the gain's harmonics."""
+POLE = 1e-3 / (2 * math.pi * 33.6e-15)
+
+
+def pole(frequency):
+    """Squared transfer of the pole at the pair inputs of ideal_cell_pole.spice."""
+    return 1 / (1 + (frequency / POLE) ** 2)
+
+
+def ideal_expected(lo_peak, passed=lambda frequency: 1.0):
+    """Output noise of each group of the ideal cell by hand, with the quadrature route for the gain's harmonics.
+
+    passed(f) is the squared transfer from the pins to the pairs at f, for the source and the RF
+    bias resistors. Also returns the source's part in each signal sideband as (frequency, part).
+    """
     current, width, load, across, capacitance = 0.75e-3, 0.05173, 500.0, 20e3, 1e-12
     source, bias, turns = 50.0, 2e3, 0.999
     inductance = 10e-9
@@ -297,37 +322,119 @@ def ideal_expected(lo_peak):
 
     alpha = lo_peak / width
     slope = lambda x: current / width / np.cosh(x) ** 2
-    harmonics = noise.fourier_coefficients(slope, alpha, crosscheck.PHASES)
+    harmonics = noise.fourier_coefficients(slope, alpha, frozen.PHASES)
     scale = abs(2 / admittance(1e7))
     bands = []
     for harmonic, value in enumerate(harmonics):
         edges = [harmonic * 1.2e9 + 1e7] + ([harmonic * 1.2e9 - 1e7] if harmonic else [])
-        bands.append([(value * scale) ** 2, [balun(edge) for edge in edges]])
+        bands.append([(value * scale) ** 2, [(edge, *balun(edge)) for edge in edges]])
     groups = {
-        "source": sum(weight * sum(t**2 for t, _ in edges) for weight, edges in bands) * 4 * KT * source,
-        "rf_bias": 2 * 4 * KT / bias * sum(weight * sum(z**2 for _, z in edges) for weight, edges in bands),
+        "source": sum(weight * sum(t**2 * passed(f) for f, t, _ in edges) for weight, edges in bands) * 4 * KT * source,
+        "rf_bias": 2 * 4 * KT / bias * sum(weight * sum(z**2 * passed(f) for f, _, z in edges) for weight, edges in bands),
         "rt": 2 * 4 * KT * 25 * scale**2 * noise.mean_square(slope, alpha),
         "loads": 2 * 4 * KT / load / abs(admittance(1e7)) ** 2,
         "bench_load": 4 * 4 * KT / across / abs(admittance(1e7)) ** 2,
     }
-    signal = bands[2][0] * sum(t**2 for t, _ in bands[2][1]) * 4 * KT * source
-    return groups, signal
+    sidebands = [(f, bands[2][0] * t**2 * 4 * KT * source) for f, t, _ in bands[2][1]]
+    return groups, sidebands
 
 
 @needs_ngspice
 def test_ideal_cell_matches_the_hand_result(tmp_path):
     lo_peak = 0.1
     result, bands = noise_engine.analyse(tmp_path, CASES / "ideal_header.spice", CASES / "ideal_cell.spice", 0.65,
-                                         lo_peak=lo_peak)
-    groups, signal = ideal_expected(lo_peak)
+                                         0.002, lo_peak=lo_peak)
+    groups, sidebands = ideal_expected(lo_peak)
     total = sum(groups.values())
+    signal = sum(part for _, part in sidebands)
     for name, value in groups.items():
-        assert np.sum(bands[name]) == pytest.approx(value, rel=2e-3), name
-    assert result["nf_dsb_db"] == pytest.approx(10 * math.log10(total / signal), abs=0.01)
+        if name != "source":
+            assert np.sum(bands[name]) == pytest.approx(value, rel=2e-3), name
+
+    # the source's signal sidebands are referred to the transient, which reads the 2.41 GHz tone at
+    # the pins about 0.3% low between the solver's points (measure.INTERPOLATION), so 0.03 dB high
+    ratio = 10 ** ((result["signal_gain_db"] - result["static_gain_db"]) / 10)
+    assert ratio == pytest.approx(1.006, abs=0.004)
+    assert np.sum(bands["source"][2]) == pytest.approx(signal * ratio, rel=2e-3)
+    assert np.sum(np.delete(bands["source"], 2, axis=0)) == pytest.approx(groups["source"] - signal, rel=2e-3)
+    assert result["nf_dsb_db"] == pytest.approx(10 * math.log10((total + signal * (ratio - 1)) / (signal * ratio)),
+                                                abs=0.01)
     assert result["nf_ssb_db"] - result["nf_dsb_db"] == pytest.approx(10 * math.log10(2), abs=1e-9)
+
     # the static drive holds LOA through 1 H, so RT keeps its share
-    assert result["share_rt_pct"] == pytest.approx(100 * groups["rt"] / total, rel=2e-3)
+    assert result["share_rt_pct"] == pytest.approx(100 * groups["rt"] / total, rel=5e-3)
     assert result["share_rt_pct"] > 40
+
+
+@needs_ngspice
+def test_a_pole_at_the_pair_inputs_moves_the_denominator(tmp_path):
+    lo_peak = 0.1
+    result, _ = noise_engine.analyse(tmp_path, CASES / "ideal_header.spice", CASES / "ideal_cell_pole.spice", 0.65,
+                                     0.002, lo_peak=lo_peak)
+    groups, sidebands = ideal_expected(lo_peak)
+    signal = sum(part for _, part in sidebands)
+    passed = sum(part * pole(frequency) for frequency, part in sidebands)
+    assert 10 * math.log10(pole(2.41e9)) == pytest.approx(-1.0, abs=0.01)
+    assert result["signal_gain_db"] - result["static_gain_db"] == pytest.approx(10 * math.log10(pole(2.41e9)),
+                                                                                abs=0.05)
+
+    # the source's signal sidebands pass the pole; its other bands stay as the frozen runs see them
+    expected = 10 * math.log10((sum(groups.values()) - signal + passed) / passed)
+    assert result["nf_dsb_db"] == pytest.approx(expected, abs=0.03)
+
+    # a denominator taken at 10 MHz reads low by most of the pole's loss
+    frozen_denominator = 10 * math.log10(sum(groups.values()) / signal)
+    assert expected - frozen_denominator > 0.7
+
+    # with every band of the source and the RF bias resistors through the pole, the NF is a little lower
+    true_groups, true_sidebands = ideal_expected(lo_peak, pole)
+    true = 10 * math.log10(sum(true_groups.values()) / sum(part * pole(f) for f, part in true_sidebands))
+    assert 0 < result["nf_dsb_db"] - true < 0.15
+
+
+@needs_ngspice
+def test_a_cell_without_lo_at_its_bases_fails(tmp_path):
+    with pytest.raises(NoiseEngineError, match="LO reaches the bases"):
+        noise_engine.analyse(tmp_path, CASES / "ideal_header.spice", CASES / "ideal_cell.spice", 0.65, 0.002)
+
+
+@pytest.mark.parametrize("ratio", [0.0, -1.0, float("nan"), float("inf"), True, "1"])
+def test_refer_rejects_a_bad_ratio(ratio):
+    with pytest.raises(NoiseEngineError, match="ratio"):
+        noise_engine.refer({"source": np.ones((4, 2))}, ratio)
+
+
+def test_refer_scales_only_the_signal_sidebands():
+    source = np.arange(8.0).reshape(4, 2) + 1
+    found = noise_engine.refer({"source": source, "pairs": np.ones((4, 2))}, 0.5)
+    assert np.allclose(found["source"][2], source[2] / 4)
+    assert np.allclose(np.delete(found["source"], 2, axis=0), np.delete(source, 2, axis=0))
+    assert np.allclose(found["pairs"], 1.0)
+    assert np.allclose(source, np.arange(8.0).reshape(4, 2) + 1)
+
+
+@pytest.mark.parametrize("bands", [{"pairs": np.ones((4, 2))}, {"source": np.ones((2, 2))},
+                                   {"source": np.ones((4, 3))}])
+def test_refer_needs_the_source_bands(bands):
+    with pytest.raises(NoiseEngineError):
+        noise_engine.refer(bands, 0.9)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[bench]\nlo_amplitude_v = 0.65\n", "rf_amplitude_v"),
+    ("[bench]\nlo_amplitude_v = 0.65\nrf_amplitude_v = 0\n", "positive"),
+    ("[bench]\nlo_amplitude_v = 'high'\nrf_amplitude_v = 0.002\n", "lo_amplitude_v"),
+    ("[bench\n", "lo_amplitude_v"),
+])
+def test_bench_levels_reject_missing_and_garbled_values(tmp_path, text, message):
+    path = tmp_path / "sizes.toml"
+    path.write_text(text)
+    with pytest.raises(NoiseEngineError, match=message):
+        noise_engine.bench_levels(path)
+
+
+def test_bench_levels_read_the_sizes_file():
+    assert noise_engine.bench_levels() == (0.65, 0.002)
 
 
 def test_spread_deals_the_items_in_turn_and_keeps_their_order():
