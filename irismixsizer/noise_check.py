@@ -187,7 +187,7 @@ def referral_deck(header, netlist, lo_peak, theta):
                                      "irismixsizer.noise_check", header, netlist),
              *frozen.bench(),
              *[f"i{name} {plus} {minus} dc 0 ac 0" for name, (_, (plus, minus), _) in SOURCES.items()], "",
-             ".control", *frozen.levels(lo_peak, theta),
+             ".control", "set filetype=ascii", *frozen.levels(lo_peak, theta),
              f"noise v(outp,outn) vrf lin 1 {BASEBAND:g} {BASEBAND:g} 1", "setplot noise1", "write noise.raw all"]
     for name in SOURCES:
         lines += [f"alter i{other} acmag = {int(other == name)}" for other in SOURCES]
