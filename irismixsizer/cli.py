@@ -18,7 +18,8 @@ def main(argv=None):
     cross = commands.add_parser("crosscheck", help="compare bench figures of a signoff run with second routes")
     cross.add_argument("--run", default="build/signoff/bhmix", help="a signoff run folder")
     cross.add_argument("--out", default="doc/crosscheck.md")
-    cross.add_argument("--corners", default="typ", help="comma-separated corners of the run")
+    cross.add_argument("--corners", default="typ,slow,fast,slow_lowres,fast_highres",
+                       help="comma-separated corners of the run")
     args = parser.parse_args(argv)
 
     if args.command == "crosscheck":

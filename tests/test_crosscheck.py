@@ -130,3 +130,11 @@ def test_every_corner_by_default(tmp_path, capsys):
     (tmp_path / "spice" / ".spiceinit").write_text("set ng_nomodcheck\n")
     assert crosscheck.main(["--run", str(tmp_path), "--out", str(tmp_path / "out.md")]) == 1
     assert "no conversion.txt for slow, fast, slow_lowres, fast_highres" in capsys.readouterr().err
+
+
+def test_the_command_line_takes_every_corner_by_default(monkeypatch):
+    from irismixsizer import cli
+    seen = []
+    monkeypatch.setattr(crosscheck, "main", lambda argv: seen.append(argv) or 0)
+    assert cli.main(["crosscheck"]) == 0
+    assert seen[0][seen[0].index("--corners") + 1].split(",") == list(crosscheck.CORNERS)

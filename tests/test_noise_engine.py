@@ -233,6 +233,15 @@ def test_read_raw_rejects_a_missing_or_headless_file(tmp_path):
         spice.read_raw(tmp_path / "b.raw")
 
 
+def test_read_raw_keeps_the_last_of_two_entries_of_one_name(tmp_path):
+    # the kit's PSP model writes two flicker entries of each MOS under one name
+    path = tmp_path / "noise.raw"
+    path.write_text("Title: t\nPlotname: Noise Spectral Density Curves\nFlags: real\nNo. Variables: 3\n"
+                    "No. Points: 1\nVariables:\n\t0\tfrequency\tfrequency\n\t1\tonoise_m_flicker\tvoltage-density\n"
+                    "\t2\tonoise_m_flicker\tvoltage-density\nValues:\n 0\t1.0e+07\n\t2.5e+00\n\t3.0e+00\n")
+    assert spice.read_raw(path)["onoise_m_flicker"][0] == 3.0
+
+
 def test_read_raw_rejects_a_cut_binary_file(tmp_path):
     text = RAW.format(last="1.0e-01,2.0e-01")
     head = text[:text.index("Values:")].replace("Values:", "")
