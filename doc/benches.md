@@ -45,11 +45,10 @@ A free-fit slope more than 0.25 from its order stops the fit. For IM3 that fails
 
 ## Second routes
 
-`make crosscheck` (`irismixsizer crosscheck`) compares two bench figures with a second route, on the extracted netlist of the last `signoff run` at the typical corner, and writes `doc/crosscheck.md`. It runs outside CI.
+`make crosscheck` (`irismixsizer crosscheck`) compares bench figures with a second route, on the extracted netlists of the last `signoff run` at all five corners, and writes `doc/crosscheck.md`. It runs outside CI.
 
 | Figure | Second route | Tolerance |
 |---|---|---|
 | `gain_db` | static LO: LOA and LOB frozen at VB + V_LO cos θ_k at 16 phases over half a period (held through 1 H, each loop returning to VB), an .ac run at 10 MHz at each phase, and half the cos 2θ coefficient of the gain envelope, with V_LO the bench's `lo_peak_mv` | 1.0 dB, because the static runs see the pairs at 10 MHz and miss their roll-off at 2.41 GHz |
+| `gain_db` | `signal_gain_db` of the noise bench at the same corner, from its own transient, to which it refers the NF | 0.2 dB |
 | `iip3_dbm` | `iip3_direct_dbm` of the same run | 0.5 dB |
-
-`doc/crosscheck.md` was made from the extracted runs of `signoff sim signoff/bhmix.toml conversion` and `signoff sim signoff/bhmix.toml twotone` at the typical corner of the committed design, gathered into one run folder.

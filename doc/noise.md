@@ -19,13 +19,19 @@ The groups below have a path that differs between f_b and the folded bands. For 
 
 The side B devices of each group (LOB, RFN, OUTN) are weighted with the side A transfer. The two sides are mirror images, so only the sign of their path differs. Pairs, tails, bias, LO port, bench load and wiring are not weighted. In particular the pairs' base resistance noise sees the LO network at the base, and the tail noise at the LO bands sees the emitter node capacitance. Neither is weighted.
 
-DSB NF is the total output noise over the source's part in the two signal sidebands, 2 f_LO ± 10 MHz, taken from the weighted source group, so the source's own noise in every other band counts as added noise. The SSB figure counts the source in one sideband, as equation (33) does with V_neq holding every other noise, so it is exactly 3.01 dB above DSB. The conversion gain of the static method sees the pairs at 10 MHz and misses their roll-off at 2.41 GHz, as the gain cross-check does, and the source's signal-band part is computed the same way.
+DSB NF is the total output noise over the source's part in the two signal sidebands, 2 f_LO ± 10 MHz, so the source's own noise in every other band counts as added noise. The SSB figure counts the source in one sideband, as equation (33) does with V_neq holding every other noise, so it is exactly 3.01 dB above DSB.
 
-V_LO at each corner is the mean of the LO fundamental at LOA and LOB in a 30 ns transient of the block with the bench's LO source (lo_amplitude_v from the sizes file), read over the last 12 LO periods.
+## The signal sidebands
+
+The frozen runs see every network at 10 MHz, and with them the pairs. The source's noise in the signal sidebands is converted exactly as an RF tone at 2.41 GHz is, through the pairs' response at 2.4 GHz, which the frozen runs cannot see. The frozen conversion gain (`static_gain_db`) reads 0.57 to 0.94 dB above the transient one on the extracted block, so an NF referred to it reads low by about as much.
+
+Each bench run therefore starts with a transient of the block with the real LO and one RF tone, the same sources, balun and load as the conversion bench, over the conversion bench's 50 ns of settling and its 100 ns gain window. It gives the conversion gain (`signal_gain_db`, read as the conversion bench reads `gain_db`) and V_LO, the mean of the LO fundamental at LOA and LOB in the same window. The source's folded signal sidebands are then scaled by the square of the transient gain over the frozen one, and the total output noise changes by the same amount. The source's other bands (4 f_LO ± 10 MHz and up, about 15% of its noise) keep their frozen value, which sees the pairs at 10 MHz and so reads them high, and the NF with them by a few hundredths of a dB.
+
+`make crosscheck` compares `signal_gain_db` with the conversion bench's `gain_db` at every corner, with a tolerance of 0.2 dB (`doc/crosscheck.md`).
 
 ## Command bench
 
-The bench reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR and prints `nf_dsb_db`, `nf_ssb_db`, `output_nv` (total output noise in nV/√Hz), `share_<group>_pct` for every group, `lo_peak_mv` and `static_gain_db`. It exits with 1 when ngspice is missing, a run fails or prints an error, a raw file is missing or garbled, or a device cannot be placed in a group. One corner takes about 40 s on two cores. The entry for signoff/bhmix.toml is:
+The bench reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR and prints `nf_dsb_db`, `nf_ssb_db`, `output_nv` (total output noise in nV/√Hz), `share_<group>_pct` for every group, `lo_peak_mv`, `static_gain_db` and `signal_gain_db`. It exits with 1 when ngspice is missing, a run fails or prints an error, a raw file is missing or garbled, the LO reaches the bases with less than 1 mV, or a device cannot be placed in a group. No run has a wall-clock limit, since ngspice's own iteration counts bound every operating point and time step. Raw files are read through spicelib. The frozen runs write them as ascii, because the kit's PSP model names two flicker entries of each MOS alike, which spicelib reads from an ascii file but refuses in a binary one. One corner took about 90 s in a `signoff run` on eight cores, 50 s of which were the transient. The entry for signoff/bhmix.toml is:
 
 ```toml
 [[bench]]
@@ -38,29 +44,27 @@ The bench is part of signoff/bhmix.toml and runs in every `signoff run`.
 
 ## Results on the extracted netlist
 
-From `signoff sim signoff/bhmix.toml noise` on the extracted netlists of the committed design, on 2026-12-23. The limit is 14 dB (max). The resizing that brought the slow corner under the limit is in `doc/attempts/nf_dsb.md`.
+From `signoff run signoff/bhmix.toml --only spec` at commit ebecd9c, on the extracted netlists (Magic, capacitance only). The limit is 14 dB (max). `gain_db` is the conversion bench's figure from the same run.
 
-| corner | nf_dsb_db | nf_ssb_db | static gain (dB) | V_LO (mV) | pairs | tails | bleeders | RT | source | loads | bench load |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 13.13 | 16.14 | 12.81 | 110.6 | 43.2 | 21.8 | 14.4 | 10.9 | 5.7 | 3.7 | 0.4 |
-| slow | 13.98 | 17.00 | 11.96 | 115.0 | 42.3 | 23.8 | 15.6 | 9.1 | 4.8 | 4.0 | 0.5 |
-| fast | 12.45 | 15.46 | 13.24 | 106.5 | 43.5 | 20.1 | 13.4 | 12.6 | 6.6 | 3.4 | 0.3 |
-| slow_lowres | 13.47 | 16.48 | 12.19 | 106.3 | 44.8 | 20.6 | 14.5 | 10.7 | 5.2 | 3.7 | 0.3 |
-| fast_highres | 13.03 | 16.04 | 12.89 | 115.1 | 41.5 | 23.2 | 14.4 | 10.7 | 6.0 | 3.7 | 0.4 |
+| corner | nf_dsb_db | nf_ssb_db | gain_db | signal_gain_db | static_gain_db | V_LO (mV) | pairs | tails | bleeders | RT | source | loads | bench load |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 13.85 | 16.86 | 12.05 | 12.06 | 12.81 | 110.6 | 43.5 | 21.9 | 14.5 | 11.0 | 5.0 | 3.7 | 0.4 |
+| slow | 14.88 | 17.89 | 11.03 | 11.03 | 11.95 | 115.0 | 42.6 | 24.0 | 15.7 | 9.2 | 4.0 | 4.1 | 0.5 |
+| fast | 13.05 | 16.06 | 12.61 | 12.61 | 13.24 | 106.5 | 43.9 | 20.2 | 13.5 | 12.7 | 5.9 | 3.4 | 0.3 |
+| slow_lowres | 14.37 | 17.38 | 11.26 | 11.26 | 12.19 | 106.3 | 45.2 | 20.8 | 14.7 | 10.8 | 4.3 | 3.8 | 0.4 |
+| fast_highres | 13.57 | 16.58 | 12.32 | 12.32 | 12.89 | 115.2 | 41.8 | 23.3 | 14.5 | 10.8 | 5.4 | 3.7 | 0.4 |
 
-The group columns are shares of the total output noise in percent. Bias, RF bias resistors, LO port and wiring together stay under 0.1%. The slow corner meets the limit by 0.02 dB, so the row has no margin there.
-
-The static gain is 0.76 dB above the transient conversion gain at the typical corner (`doc/crosscheck.md`), because the frozen runs see the pairs at 10 MHz. The NF divides the output noise by the source's signal-band part, and both come from the same frozen runs, so the 10 MHz view enters both.
+The group columns are shares of the total output noise in percent. Bias, RF bias resistors, LO port and wiring together stay under 0.1%. The noise bench's transient gain lies within 0.003 dB of the conversion bench's at every corner. The NF misses the limit at slow (by 0.88 dB) and slow_lowres (by 0.37 dB), and the row is open in `signoff/pending`. Before the referral the same runs read 0.6 to 0.9 dB lower (13.13 dB at typ and 13.98 dB at slow at commit eeca050). The redesign that must find the difference comes after the layout is extracted with resistance (`doc/attempts/nf_dsb.md`).
 
 ## Comparison with the paper's model
 
 `python -m irismixsizer.noise_engine paper --lo-peak-mv 110.69` evaluates the paper's model (irismixsizer.noise) at IQ = 1.5 mA per pair, the LO at LOA of the typical corner (α = 2.14) and rb = 3.37 Ω, which is (rbx + rbi) of one npn13G2 with Nx = 1 from the kit's VBIC card at hbt_typ, over 32 units. It gives 8.65 dB by equation (33), 7.57 dB DSB with the source folded through every band, and 6.19 dB DSB with the source in the signal bands only. Shot noise is 89% of its output noise and rb 11%.
 
-The engine's figure for the core alone, the pairs and the source with every other group removed, is 13.13 + 10 log((43.18 + 5.71) / 100) = 10.0 dB at typ, 2.4 dB above the model's 7.57 dB. The engine's pair group holds noise that the model omits or idealises: the emitter, collector and substrate resistances and the base current shot noise at the finite β of the kit's VBIC card. The engine's source sees the balun, which passes the source at each band by its transfer, where the model folds the source through every band at full weight. The rest of the block, the tails, bleeders, RT and loads, adds another 3.1 dB, which the model does not hold.
+The engine's figure for the core alone, the pairs and the source with every other group removed, is 13.85 + 10 log((43.51 + 4.97) / 100) = 10.7 dB at typ (the run of commit ebecd9c above), 3.1 dB above the model's 7.57 dB. Of that, about 0.76 dB is the pairs' response at 2.4 GHz, which the model leaves out and the referral to the transient gain brings in. The engine's pair group holds noise that the model omits or idealises: the emitter, collector and substrate resistances and the base current shot noise at the finite β of the kit's VBIC card. The engine's source sees the balun, which passes the source at each band by its transfer, where the model folds the source through every band at full weight. The rest of the block, the tails, bleeders, RT and loads, adds another 3.1 dB (10 log (100 / 48.5)), which the model does not hold.
 
 ## Tests
 
-tests/test_noise_engine.py holds the closed-form cases. A gain g0 + g2 cos 2θ with the source and a series resistor gives DSB NF = (R_S + R_n)(g0² + g2²/2) / (R_S g2²/2) in closed form, and with g0 = 0 and no added noise DSB is 0 dB and SSB 3.01 dB, so a lost sideband, a factor of 2 between DSB and SSB or a wrong Parseval sum fails. An ideal linear time-varying cell (tests/cases/noise/ideal_cell.spice: two tanh pairs of noiseless controlled sources, RT, RF bias resistors and loads) is run through the whole engine in ngspice in under a second and matches a hand result within 0.2% for every group, with the balun transfer in closed form and the gain's harmonics from the quadrature route of irismixsizer.noise. Its RT share (about 55%) shows that the static drive keeps RT's noise. Garbled and missing raw files, an ngspice error, a missing ngspice, a device that cannot be placed and a device sum just past its 1e-6 tolerance must fail. No test is listed as a miss.
+tests/test_noise_engine.py holds the closed-form cases. The second ideal cell (tests/cases/noise/ideal_cell_pole.spice) reaches its pairs through a noiseless single pole at 4.74 GHz, which passes 10 MHz whole and loses 1.00 dB at 2.41 GHz. Its NF matches the hand result, in which the source's signal sidebands pass the pole and its other bands are taken as the frozen runs see them, within 0.03 dB, and the same result with a denominator taken at 10 MHz lies 0.85 dB lower, so the test fails with the frozen denominator (tried by replacing the referral with the identity). With every band of the source and of the RF bias resistors through the pole the hand NF is 0.07 dB below the engine's, which is what the frozen view of the source's other bands costs. A cell whose LO does not reach its bases fails. The transient of both ideal cells carries their LO inside the pairs, as sin(2π f_LO t), which is zero at every frozen point. A gain g0 + g2 cos 2θ with the source and a series resistor gives DSB NF = (R_S + R_n)(g0² + g2²/2) / (R_S g2²/2) in closed form, and with g0 = 0 and no added noise DSB is 0 dB and SSB 3.01 dB, so a lost sideband, a factor of 2 between DSB and SSB or a wrong Parseval sum fails. An ideal linear time-varying cell (tests/cases/noise/ideal_cell.spice: two tanh pairs of noiseless controlled sources, RT, RF bias resistors and loads) is run through the whole engine in ngspice in under a second and matches a hand result within 0.2% for every group, with the balun transfer in closed form and the gain's harmonics from the quadrature route of irismixsizer.noise. Its RT share (about 55%) shows that the static drive keeps RT's noise. Garbled and missing raw files (ascii and a cut binary one), an ngspice error, a missing ngspice, a device that cannot be placed, a device sum just past its 1e-6 tolerance, a bad ratio for the referral and missing or garbled bench levels must fail. No test is listed as a miss.
 
 ## Check with trnoise and the real LO
 

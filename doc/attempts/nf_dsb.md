@@ -35,3 +35,7 @@ Result: 14.06 dB at the slow corner, 0.08 dB worse than attempt 2. The RT share 
 ## State
 
 The committed design is attempt 2. `signoff sim signoff/bhmix.toml noise` on its extracted netlists gives 13.13 dB (typ), 13.98 dB (slow), 12.45 dB (fast), 13.47 dB (slow_lowres) and 13.03 dB (fast_highres), so the row is met at every corner with 0.02 dB to spare at the slow corner. A further step of the same kind needs headroom that 1.08 V barely leaves: at the slow corner the lowest tail drain-source voltage is 0.122 V, and VB sits at 0.988 V, 92 mV below the supply, across the VB generator's pass device.
+
+## State after the referral to the transient gain
+
+The figures above divide the output noise by the source's signal sidebands as the frozen runs see them, at 10 MHz, where the pairs show no roll-off. Since commit ebecd9c the noise bench refers them to the conversion of its own transient with the real LO (`doc/noise.md`), and the same design reads 13.85 dB (typ), 14.88 dB (slow), 13.05 dB (fast), 14.37 dB (slow_lowres) and 13.57 dB (fast_highres) from `signoff run signoff/bhmix.toml --only spec` at that commit. Attempt 2 met the row only by the frozen denominator. The row misses at slow by 0.88 dB and at slow_lowres by 0.37 dB, and stands open in `signoff/pending`. No resizing was done with this change, because the layout must first be extracted with resistance, which moves every figure.
