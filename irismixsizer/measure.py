@@ -339,9 +339,25 @@ def signal_gain(waveform, bases=(LO_BASE,)):
     return {"gain_db": gain, "lo_peak_mv": 1e3 * float(np.mean(lo))}
 
 
+def output_offset(waveform):
+    """Mean of OUTP − OUTN over the nominal window in mV, signed.
+
+    The window holds whole periods of the baseband tone and of the LO, so only the dc is left.
+    """
+    output = waveform.differential(*OUTPUT)
+    start, length = CONVERSION_WINDOWS[0]
+    try:
+        part = window(waveform.time, start, length)
+    except MeasureError as error:
+        raise located(waveform, error) from None
+    return 1e3 * float(np.mean(finite_row("the output", output[part])))
+
+
 def conversion(waveform):
-    """gain_db and the LO peak at the base in the nominal LO window, and flatness_db at 40 MHz over all LO levels."""
+    """gain_db and the LO peak at the base in the nominal LO window, flatness_db at 40 MHz over all LO levels,
+    and the output offset in the nominal window."""
     figures = signal_gain(waveform)
+    offset = output_offset(waveform)
     output = waveform.differential(*OUTPUT)
     rf = waveform.differential(*INPUT)
     time = waveform.time
@@ -351,7 +367,8 @@ def conversion(waveform):
                   for start, length in CONVERSION_WINDOWS]
     except MeasureError as error:
         raise located(waveform, error) from None
-    return {"gain_db": figures["gain_db"], "flatness_db": spread(levels), "lo_peak_mv": figures["lo_peak_mv"]}
+    return {"gain_db": figures["gain_db"], "flatness_db": spread(levels), "lo_peak_mv": figures["lo_peak_mv"],
+            "output_offset_mv": abs(offset), "outp_minus_outn_mv": offset}
 
 
 def twotone_levels(waveform):

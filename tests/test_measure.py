@@ -521,6 +521,43 @@ def test_conversion_lo_peak(files):
     assert found["lo_peak_mv"] == pytest.approx(1e3 * LO_PEAK, rel=1e-6)
 
 
+def test_conversion_output_offset(files):
+    # conversion_file puts 3 mV of dc on OUTP − OUTN beside its tones
+    found = measure.conversion(measure.read_waveform(files["conversion"]))
+    assert found["output_offset_mv"] == pytest.approx(3.0, abs=1e-6)
+    assert found["outp_minus_outn_mv"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_output_offset_is_a_magnitude_in_both_orders(tmp_path):
+    path = conversion_file(tmp_path / "a.txt", (11, 10, 12))
+    names = path.read_text().splitlines()[0].split()
+    swapped = path.read_text().replace(names[1], "#p").replace(names[2], names[1]).replace("#p", names[2], 1)
+    (tmp_path / "b.txt").write_text(swapped)
+    first = measure.output_offset(measure.read_waveform(path))
+    second = measure.output_offset(measure.read_waveform(tmp_path / "b.txt"))
+    assert first == pytest.approx(3.0, abs=1e-6)
+    assert second == pytest.approx(-3.0, abs=1e-6)
+    found = measure.conversion(measure.read_waveform(tmp_path / "b.txt"))
+    assert (found["output_offset_mv"], found["outp_minus_outn_mv"]) == pytest.approx((3.0, -3.0), abs=1e-6)
+
+
+def test_output_offset_sees_only_the_nominal_window(tmp_path):
+    time = grid(CONVERSION_END)
+    start, length = measure.CONVERSION_WINDOWS[0]
+    inside = (time >= start - 1e-13) & (time < start + length - 1e-13)
+    output = np.where(inside, 0.0002, 0.05) + cosine(time, 0.02, measure.LO_FREQUENCY)
+    columns = bench_columns(time, output, cosine(time, 0.01, measure.CONVERSION_RF))
+    path = write(tmp_path / "o.txt", columns)
+    assert measure.output_offset(measure.read_waveform(path)) == pytest.approx(0.2, abs=1e-9)
+
+
+def test_output_offset_needs_the_window(tmp_path):
+    time = grid(NOMINAL + measure.WINDOW / 2)
+    path = write(tmp_path / "short.txt", bench_columns(time, 0.001 + 0 * time, 0 * time))
+    with pytest.raises(MeasureError, match="not inside the time scale"):
+        measure.output_offset(measure.read_waveform(path))
+
+
 def test_conversion_needs_the_lo_base(tmp_path):
     path = conversion_file(tmp_path / "nolo.txt", (11, 10, 12))
     lines = path.read_text().splitlines()
@@ -534,7 +571,7 @@ def test_conversion_file_end(tmp_path):
     # the third window ends one step before the last sample of a run to CONVERSION_END
     last = math.floor(CONVERSION_END / STEP + 1e-9) * STEP - STEP
     whole = measure.conversion(measure.read_waveform(conversion_file(tmp_path / "whole.txt", (11, 10, 12), last)))
-    assert set(whole) == {"gain_db", "flatness_db", "lo_peak_mv"}
+    assert set(whole) == {"gain_db", "flatness_db", "lo_peak_mv", "output_offset_mv", "outp_minus_outn_mv"}
     for name, end in [("short", last - STEP), ("nominal", NOMINAL + measure.WINDOW)]:
         path = conversion_file(tmp_path / f"{name}.txt", (11, 10, 12), end)
         with pytest.raises(MeasureError, match="not inside the time scale"):
@@ -599,7 +636,8 @@ def test_twotone_needs_all_three_windows(tmp_path):
 def test_command_conversion(files, capsys):
     status, out, err = run(capsys, "conversion", str(files["conversion"]))
     assert status == 0 and err == ""
-    assert out == "gain_db = 11.0000\nflatness_db = 0.0000\nlo_peak_mv = 112.0000\n"
+    assert out == ("gain_db = 11.0000\nflatness_db = 0.0000\nlo_peak_mv = 112.0000\noutput_offset_mv = 3.0000\n"
+                   "outp_minus_outn_mv = 3.0000\n")
 
 
 def test_command_twotone(files, capsys):
