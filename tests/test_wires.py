@@ -1,6 +1,5 @@
 import os
 import re
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -19,11 +18,8 @@ NPN_EMITTER = db.Box(-745, -785, 745, 770)
 RPPD_ENDS = [db.Box(20, -430, 1980, -130), db.Box(20, 7930, 1980, 8230)]
 
 
-def budget(net):
-    config = tomllib.loads((ROOT / 'signoff' / 'bhmix.toml').read_text())
-    rows = [row for row in config['spec'] if row['figure'] == f'wires.wire_{net}_ohm']
-    assert len(rows) == 1, f'one row on wire_{net}_ohm'
-    return rows[0]['max']
+# the plan's wiring budget from RT or an RF pin to the farthest base
+BASE_BUDGET = 2.0
 
 
 class Drawing:
@@ -150,7 +146,7 @@ def test_hand_calculation_with_vias(tmp_path, capsys):
 
 @pytest.mark.parametrize('factor', [1.02, 0.98])
 def test_strap_at_the_budget(tmp_path, capsys, factor):
-    limit = budget('loa')
+    limit = BASE_BUDGET
     length = round(limit * factor / M1 * 240)
     status, out, err = run_cli([strap_net(tmp_path, [length]), '--nets', 'LOA'], capsys)
     assert status == 0, err

@@ -1,6 +1,6 @@
 # Wire resistance of the HBT nets
 
-Magic extracts no resistance in the wires that reach an npn13G2, so the R and C netlist of a sign-off run leaves out the wiring of the eight nets that carry the pairs' signals. The project's own check `irismixsizer.wires` stands in for it. It reads the GDS alone, computes the resistance of the drawn metal and vias from the start of each net to every HBT pin on it, and prints the worst as `wire_<net>_ohm` with the number of pins found as `wire_<net>_targets`. The bench `wires` in signoff/bhmix.toml runs it on build/gds/bhmix.gds, and the rows `wire_*` hold each net under its budget.
+Magic extracts no resistance in the wires that reach an npn13G2, so the R and C netlist of a sign-off run leaves out the wiring of the eight nets that carry the pairs' signals. The project's own check `irismixsizer.wires` stands in for it. It reads the GDS alone, computes the resistance of the drawn metal and vias from the start of each net to every HBT pin on it, and prints the worst as `wire_<net>_ohm` with the number of pins found as `wire_<net>_targets`. The bench `wires` in signoff/bhmix.toml runs it on build/gds/bhmix.gds. The rows `wire_*`, which hold each net under its budget, are entered with the layout that meets them, because a project row cannot stand open in `signoff/pending`.
 
 ```
 .venv/bin/python -m irismixsizer.wires build/gds/bhmix.gds [--netlist NETLIST] [--nets LOA,RFP] [-v]
@@ -56,7 +56,7 @@ Measured at commit 83704b9 (layout/bhmix.py as at abc5bca) with `make netlist la
 | OUTP | 129.4 | 89.8 | 64 | 5 |
 | OUTN | 129.2 | 90.0 | 64 | 5 |
 
-Every row misses its budget on this layout.
+Every net misses its budget on this layout.
 
 The path from RT to the farthest base of LOA, at (−20.75, 241.45) µm, summed by hand from the routes of layout/bhmix.py:
 
