@@ -24,7 +24,7 @@ Both commands start from a fresh clone and do all the set-up (a virtual environm
 
 `.ci/run` installs what it needs and then runs `make check`.
 
-Other targets: `make netlist` (render into `build/`), `make layout`, `make test`, `make signoff`, `make views`, which copies the freshly rendered netlist and benches over the committed ones in `cells/` and `benches/` after a change of sizes or templates, `make crosscheck`, which compares the gain and IIP3 of the last signoff run with their second routes, and `make noise-check`, which compares the noise engine with a transient of the extracted block in which trnoise sources stand for the dominant devices (outside CI; the typical corner of `build/signoff/bhmix` unless `NOISE_CHECK_CORNER` and `NOISE_CHECK_RUN` say otherwise, with `NOISE_CHECK_WORKERS` runs at a time; about 45 minutes with five workers on an 8-core machine, and by the same run's times about two hours on two cores). `irismixsizer theory` prints the paper's worked examples and writes the figures of `doc/figures/`.
+Other targets: `make netlist` (render into `build/`), `make layout`, `make test`, `make signoff`, `make views`, which copies the freshly rendered netlist and benches over the committed ones in `cells/` and `benches/` after a change of sizes or templates, `make crosscheck`, which compares the gain and IIP3 of the last signoff run with their second routes at all five corners, and `make noise-check`, which compares the noise engine with a transient of the extracted block in which trnoise sources stand for the dominant devices and the RF source (outside CI; the typical corner of `build/signoff/bhmix` unless `NOISE_CHECK_CORNER` and `NOISE_CHECK_RUN` say otherwise, with `NOISE_CHECK_WORKERS` runs at a time; its run time is in doc/noise.md). `irismixsizer theory` prints the paper's worked examples and writes the figures of `doc/figures/`.
 
 ## Tools that the project needs
 

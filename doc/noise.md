@@ -68,19 +68,21 @@ tests/test_noise_engine.py holds the closed-form cases. The second ideal cell (t
 
 ## Check with trnoise and the real LO
 
-`make noise-check` (irismixsizer.noise_check) tests the engine against a transient in which the LO is real. It runs outside the CI gate, because trnoise gives no figure that a gate could hold from run to run, and one run takes about 40 minutes.
+`make noise-check` (irismixsizer.noise_check) tests the engine against a transient in which the LO is real. It runs outside the CI gate, because trnoise gives no figure that a gate could hold from run to run, and one run takes about 30 minutes with seven workers on eight cores.
 
-1. The engine runs as in the bench, on the extracted netlist and header of the typical corner of a signoff run, and gives its folded output density of the pairs, tails, bleeders and RT, which hold 90% of its total.
-2. Each of ten sources is referred to one current injection at each of the 16 frozen phases: its devices' squared output noise over the squared transfer of the injection to the output at 10 MHz. The sources are the four pair transistors (collector to emitter node), the two tails (emitter node to ground), the two bleeders (VDD to the output) and the two RT resistors (VB to the LO base). For the stationary sources the referred density varies by under 2% over the phases; RT's is 4kT/RT.
-3. Five transients of 1.1 µs drive the block with the bench's LO and no RF. The devices make no noise in a transient, so each source is a trnoise voltage of rms 1 V times a table of the referred amplitude over cos θ = (v(LOA) + v(LOB) − 2 v(VB)) / 2 V_LO, injected as a current where it was referred. Four runs have seeds 1 to 4, and the fifth has every trnoise amplitude at zero to show what the solver puts at baseband.
-4. The baseband density of the output over 4 to 24 MHz (Welch, Hann window, 213 ns segments) after 100 ns of settling, averaged over the four seeds, is compared with the engine's figure, each band of which is scaled by the trnoise spectrum sinc⁴(f NT) at its frequency. The tolerance is 1 dB.
+1. The engine runs as in the bench, on the extracted netlist and header of one corner of a signoff run, transient and referral included, and gives its folded output density of the pairs, tails, bleeders, RT and source, which hold about 95% of its total.
+2. Each of ten device sources is referred to one current injection at each of the 16 frozen phases: its devices' squared output noise over the squared transfer of the injection to the output at 10 MHz. The sources are the four pair transistors (collector to emitter node), the two tails (emitter node to ground), the two bleeders (VDD to the output) and the two RT resistors (VB to the LO base). For the stationary sources the referred density varies by under 2% over the phases; RT's is 4kT/RT.
+3. Transients of 1.1 µs drive the block with the bench's LO. The devices make no noise in a transient, so each device source is a trnoise voltage of rms 1 V times a table of the referred amplitude over cos θ = (v(LOA) + v(LOB) − 2 v(VB)) / 2 V_LO, injected as a current where it was referred. The RF source is a trnoise voltage of 4kT·50 Ω at the header's temperature in series with its 50 Ω, so it reaches the pins through the balun and converts through the pairs at every band as a signal does. Four runs have every source on (seeds 1 to 4), three have the RF source alone (seeds 101 to 103), and one has every amplitude at zero to show what the solver puts at baseband.
+4. The baseband density of the output over 4 to 24 MHz (Welch, Hann window, 213 ns segments) after 100 ns of settling, averaged over the seeds of each kind, is compared with the engine's figure for the same groups, each band of which is scaled by the trnoise spectrum sinc⁴(f NT) at its frequency. The tolerance is 1 dB for both comparisons.
 
-The first result is in `doc/noise_check.md`: the transient lies 0.35 dB below the engine, with a standard error of 0.26 dB from the scatter of the seeds, and the floor is six orders of magnitude below. That run used a copy of the typical-corner extracted netlist and header of the clean-clone CI run of commit e8bb9b8 (`NOISE_CHECK_RUN=build/ncrun`), with five workers.
+The source-alone runs test the NF's denominator. The engine's source group holds the signal sidebands at the transient conversion and its other bands as the frozen runs see them, and the report prints beside it the figure with the signal sidebands at the frozen conversion, which the NF used before commit d471fb3.
 
-What the check does and does not test. It tests the frozen-LO assumption, the folding sum and the weighting of RT and the bleeders, against the real LO-driven block, with its capacitances at every folded band. It does not test the engine's noise densities themselves, since the transient takes them from the same frozen runs: a device whose noise the kit's model gets wrong, or a source that the static drive shorts (second review, case 4), would be wrong in both. RT is not held in the transient, so RT's share is checked. A pair transistor's base resistance noise is injected at its collector, so the path of that noise through the base network at the LO bands is not tested. The loads, the source and the RF bias resistors (10% together) are not injected.
+The slow corner, where the nf_dsb row misses by the most, is in `doc/noise_check_slow.md`, made by `make noise-check NOISE_CHECK_CORNER=slow NOISE_CHECK_DOC=doc/noise_check_slow.md NOISE_CHECK_WORKERS=7` at commit b1fe33f on the signoff run of commit ebecd9c (same design and engine). With every source on, the transient lies 0.30 dB above the engine (standard error 0.19 dB). With the source alone it lies 0.53 dB below the engine's figure (standard error 0.42 dB) and 1.31 dB below the figure with the frozen denominator, so the transient sides with the referral. The 0.5 dB that remains is about what the frozen view of the source's other bands, 4 f_LO ± 10 MHz and up, reads too high. The floor lies six orders of magnitude below.
 
-The slow corner, where the nf_dsb row has 0.02 dB of margin, is in `doc/noise_check_slow.md`, from `make noise-check NOISE_CHECK_CORNER=slow NOISE_CHECK_RUN=/work/ciclone/build/signoff/bhmix NOISE_CHECK_DOC=doc/noise_check_slow.md NOISE_CHECK_WORKERS=5`, on the signoff run of a clean-clone CI of commit 84fa49e. The mean of the four seeds lies 0.02 dB above the engine, but one seed read 1.9 times the mean of the other three, so the standard error is 0.76 dB. Without that seed the transient would lie 0.89 dB below the engine, still inside the tolerance. Every slow-corner transient reported a singular matrix at one HBT dummy at its operating point, which ngspice's gmin stepping resolved; the typical corner's runs did not.
+The typical corner is in `doc/noise_check.md`, from the engine before the referral and without the source: the transient lay 0.35 dB below the engine for the pairs, tails, bleeders and RT, with a standard error of 0.26 dB. That run used the typical-corner extracted netlist and header of a clean-clone CI run of commit e8bb9b8, with five workers, and was not repeated with the source.
+
+What the check does and does not test. It tests the frozen-LO assumption, the folding sum, the weighting of RT and the bleeders and the referral of the source's signal sidebands, against the real LO-driven block, with its capacitances at every folded band. It does not test the engine's noise densities themselves, since the transient takes them from the same frozen runs: a device whose noise the kit's model gets wrong, or a source that the static drive shorts (second review, case 4), would be wrong in both. RT is not held in the transient, so RT's share is checked. A pair transistor's base resistance noise is injected at its collector, so the path of that noise through the base network at the LO bands is not tested. The loads and the RF bias resistors (4% together) are not injected.
 
 ## Not done
 
-The check has been run at the typical and slow corners only, with four seeds each. More seeds at the slow corner would narrow its 0.76 dB standard error; they were not run.
+The check with the source was run at the slow corner only, with four seeds of every source and three of the source alone. More source-alone seeds would narrow its 0.42 dB standard error; they were not run. The typical corner was not rerun since the referral.
