@@ -59,7 +59,7 @@ First review
      - Halving one RL lowers the gain by only 2.3 to 2.5 dB, so conversion_gain still passes and cannot catch half_load.
      - moderate
      - half_load is expected to fail residual_offset_corners, where the output offset is far beyond the trim range.
-     - The fault ``half_load`` (``tests/faults/half_load.patch``). In this design the gain has less margin than in the plan, and halving one RL lowered the gain by 3.3 to 3.7 dB after extraction, to 7.1 to 7.8 dB, so ``conversion_gain`` catches it at all five corners. The residual offset rows, the plan's expected catch, come with the trim DAC.
+     - The fault ``half_load`` (``tests/faults/half_load.patch``). In this design the gain has less margin than in the plan, and halving one RL lowered the gain by 3.3 to 3.7 dB after extraction, to 7.1 to 7.8 dB, so the gain row catches it at every corner. The fault now runs the project row ``conversion_gain_typ``, the locked row at the typical corner alone, to keep the faults short (8.49 dB there at commit 8aa29b2 with capacitance-only extraction). The residual offset rows, the plan's expected catch, come with the trim DAC.
    * - 10
      - The static-LO noise method evaluates every network at 10 MHz, so a source whose path differs at the folded bands is folded with the wrong weight.
      - moderate
