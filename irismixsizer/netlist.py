@@ -21,7 +21,7 @@ def environment():
 def context(sizes, sizes_path):
     values = dict(sizes)
     values["sizes_path"] = Path(sizes_path).as_posix()
-    values["pair_dummies"] = 2 * 2 * sizes["pair"]["rows"]
+    values["pair_dummies"] = 2 * sizes["pair"]["rows"]
     conversion_end = sum(measure.CONVERSION_WINDOWS[-1])
     twotone_end = sum(measure.TWOTONE_WINDOWS[-1])
     values.update(lo_hz=measure.LO_FREQUENCY, rf_hz=measure.CONVERSION_RF, flatness_hz=measure.FLATNESS_RF,
