@@ -396,6 +396,11 @@ def leg_part(layout, mos, res, name=None):
         part.vias('via1', pad)
         strap = box(pad.left, pad.bottom, pad.right, bus.top)
         part.add('metal2', strap)
+
+        # a long source bus is doubled on Metal3 towards the resistor at its end
+        for area in (bus, box(strap.left, bus.bottom, strap.right, bus.top)):
+            part.add('metal3', area)
+        part.vias('via2', bus)
     else:
         pad = bar_pad(part, near, 'up', depth=700)
         strap = box(min(pad.left, bus.left), pad.bottom, max(pad.right, bus.right), bus.top)
