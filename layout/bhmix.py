@@ -604,9 +604,11 @@ def build(netlist_path, out_path):
                 high = vdd.top
             block.rect('metal4', x - width // 2, low, x + width // 2, high)
 
-    # supply buses
+    # supply buses, the layers joined in short blocks of cuts
     for bus in (vss, vdd):
-        block.stack(bus, 'metal2', 'metal5')
+        block.stack(bus, 'metal2', 'metal5', skip=('metal2', 'metal3', 'metal4'))
+        for x in range(bus.left + 2000, bus.right - 4000, 20000):
+            block.stack(box(x, bus.bottom, x + 3000, bus.top), 'metal2', 'metal5')
 
     # array buses
     for net in ('OUTP', 'OUTN', 'EA', 'EB'):

@@ -13,10 +13,11 @@ VIAS = {'metal1': 'via1', 'metal2': 'via2', 'metal3': 'via3', 'metal4': 'via4', 
         'topmetal1': 'topvia2'}
 PIN, TEXT = 2, 25
 
-# cut size, pitch and the metal margin around an array; the pitch keeps the wider spacing that
-# arrays of more than three rows and columns need (V1.b1, Vn.b1)
-CUTS = {'via1': (190, 480, 50), 'via2': (190, 480, 50), 'via3': (190, 480, 50), 'via4': (190, 480, 50),
-        'topvia1': (420, 840, 420), 'topvia2': (900, 1960, 500)}
+# cut size, pitches across and along, and the metal margin around an array. Arrays of more than three rows
+# and columns need the wider spacing in one direction only (V1.b1, Vn.b1); the narrow one lets Magic merge
+# each row of cuts into one contact, which keeps its resistance extraction short.
+CUTS = {'via1': (190, 410, 480, 50), 'via2': (190, 410, 480, 50), 'via3': (190, 410, 480, 50),
+        'via4': (190, 410, 480, 50), 'topvia1': (420, 840, 840, 420), 'topvia2': (900, 1960, 1960, 500)}
 
 
 def nm(value):
@@ -70,19 +71,19 @@ class Canvas:
         self.rect('metal2', x - 145, y - 145, x + 145, y + 145)
 
     def vias(self, via, area):
-        size, pitch, margin = CUTS[via]
+        size, across, along, margin = CUTS[via]
         inner = area.enlarged(-margin, -margin)
         slack = 5 if min(inner.width(), inner.height()) >= size + 10 else 0
         inner = inner.enlarged(-slack, -slack)
         if inner.width() < size or inner.height() < size:
             raise ValueError(f'no room for {via} in {area}')
-        columns = (inner.width() - size) // pitch + 1
-        rows = (inner.height() - size) // pitch + 1
-        x0 = round((inner.center().x - (columns - 1) * pitch / 2) / 5) * 5
-        y0 = round((inner.center().y - (rows - 1) * pitch / 2) / 5) * 5
+        columns = (inner.width() - size) // across + 1
+        rows = (inner.height() - size) // along + 1
+        x0 = round((inner.center().x - (columns - 1) * across / 2) / 5) * 5
+        y0 = round((inner.center().y - (rows - 1) * along / 2) / 5) * 5
         for column in range(columns):
             for row in range(rows):
-                x, y = x0 + column * pitch, y0 + row * pitch
+                x, y = x0 + column * across, y0 + row * along
                 self.rect(via, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
         return columns * rows
 
