@@ -20,11 +20,13 @@ ROW_PITCH = 7520
 HALF_ROW = ['a1', 'b1', 'a2', 'b2', 'b2', 'a2', 'b1', 'a1', 'a2', 'b2', 'a1', 'b1', 'b1', 'a1', 'b2', 'a2']
 SWAP = {'a1': 'b1', 'b1': 'a1', 'a2': 'b2', 'b2': 'a2'}
 
-# spines of a column in the unit's frame (base to the left, collector to the right), and bus widths
+# spines of a column in the unit's frame (base to the left, collector to the right), and bus widths. Only the
+# base spine is stacked to the top: the collector and emitter spines carry microamperes and stay on one or two
+# layers, which keeps their coupling to the base small.
 BASE_SPINE = (-3100, -1300)
 BASE_TOP = (-3900, 1100)
-COLLECTOR_SPINE = (1600, 2800)
-EMITTER_SPINE = (-700, 700)
+COLLECTOR_SPINE = (1600, 2200)
+EMITTER_SPINE = (-500, 500)
 ARRAY_BUS = 6000
 INPUT_BUS = 14000
 LO_BUS = 8000
@@ -125,8 +127,8 @@ class Array:
             block.stack(spine, 'metal1', 'metal5')
             block.add('topmetal1', self.span(x, mirror, BASE_TOP, self.bottom, self.top))
             block.vias('topvia1', spine.enlarged(320, 0))
-            block.stack(self.span(x, mirror, COLLECTOR_SPINE, self.bottom, self.top), 'metal1', 'metal5')
-            block.stack(self.span(x, mirror, EMITTER_SPINE, self.bottom, self.top), 'metal3', 'metal5')
+            block.stack(self.span(x, mirror, COLLECTOR_SPINE, self.bottom, self.top), 'metal1', 'metal2')
+            block.add('metal3', self.span(x, mirror, EMITTER_SPINE, self.bottom, self.top))
 
             # collectors up to their bus on second metal
             bus = buses[nets['c']]

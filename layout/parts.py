@@ -238,7 +238,7 @@ def npn_unit(layout, device, dummy=False):
                        (box(collector.left, emitter.top + 330, 2800, collector.top + 1550), (collector.left, 1300))):
         part.add('metal2', area)
         part.vias('via1', box(cuts[0], area.bottom, cuts[1], area.top))
-    part.vias('via2', box(-700, emitter.bottom, 700, emitter.top))
+    part.vias('via2', box(-500, emitter.bottom, 500, emitter.top))
     return part
 
 

@@ -20,7 +20,7 @@ RFP and RFN must be driven through a low-resistance winding between them (a balu
 
 | Part | Devices | Function |
 |---|---|---|
-| pairs | 4 × 32 npn13G2 units (Nx = 1), repeated instances | switching pairs, 16 dummy units in the array |
+| pairs | 4 × 32 npn13G2 units (Nx = 1), repeated instances | switching pairs, 8 dummy units in the array |
 | loads | rppd RL, one for each output | conversion gain |
 | bleeders | sg13_lv_pmos with an rppd source resistor, one for each output | supply most of the collector current, so that RL carries only the difference |
 | tails | sg13_lv_nmos with an rppd source resistor, one for each pair | tail current IQ |
@@ -41,7 +41,7 @@ Every MOS finger is 10 µm wide or less, and the sizes schema refuses wider ones
 
 The VB generator keeps the lowest emitter voltage of the pairs at the target. The replica unit runs at the full tail current of one unit (IQ / 32), which is the current of a conducting unit at the LO trough, and its emitter is compared with a target voltage made by the reference current in an rppd resistor. The amplifier is a PMOS pair with a diode load, whose current is mirrored into a PMOS diode that drives the pass device as a current mirror. Every node of the loop other than VB is at low impedance, so the VB decoupling sets the dominant pole. An earlier version with a two-stage amplifier driving the pass gate from a high-impedance node oscillated at about 1.7 MHz with ±45 mV on VB after a supply ramp. The sink sets the pass device's minimum current, so that its leakage at the fast corner cannot lift VB.
 
-VB must also be a low impedance at the LO frequency, because the LO current of both pairs returns through RT into VB. With 5.4 pF of decoupling, VB moved with the LO and LOA reached twice the intended swing. The 25 pF now fitted is about 5 Ω at 1.2 GHz.
+VB must also be a low impedance at the LO frequency, because the LO current of both pairs returns through RT into VB. With 5.4 pF of decoupling, VB moved with the LO and LOA reached twice the intended swing. The 25 pF now fitted is about 5 Ω at 1.2 GHz. It is drawn as four 65 µm MIM units, two of them at the VB end of each RT, so that the LO current of each pair returns to VSS next to its own RT.
 
 ## Operating point
 
