@@ -567,7 +567,7 @@ def build(netlist_path, out_path):
     nmos_bottom = nmos_channel - 700 - nmos_height
     for part in nmos:
         part.y = nmos_bottom - part.bbox().bottom
-    resistor_channel = nmos_bottom - 1500 - plans[0]['height']
+    resistor_channel = nmos_bottom - 3000 - plans[0]['height']
     resistor_height = max(part.bbox().height() for part in resistors)
     resistor_bottom = resistor_channel - 700 - resistor_height
     for part in resistors:
@@ -658,10 +658,15 @@ def build(netlist_path, out_path):
             raise ValueError(f'{name}: the emitter strap at {x} misses the drain bus {drain}')
         block.add('metal2', strap)
         block.vias('via2', strap & buses[net])
+
+    # the resistor ends drop to the vss bus on Metal4 below the row, clear of the resistor row's stubs
     for part in nmos:
         if hasattr(part, 'ground'):
             ground = part.ground.transformed(part.trans())
-            block.add('metal2', box(ground.left, vss.top - 1000, ground.right, ground.top))
+            step = box(ground.left, nmos_bottom - 2000, ground.right, nmos_bottom - 500)
+            block.add('metal2', box(ground.left, step.bottom, ground.right, ground.top))
+            block.stack(step, 'metal2', 'metal4')
+            block.add('metal4', box(ground.left, vss.top - 1000, ground.right, step.top))
 
     # bleeders: drain down to the collector bus, resistors up to the vdd bus
     for name, part in bleeders.items():
