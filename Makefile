@@ -5,7 +5,7 @@ SIZES := design/bhmix.sizes.toml
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 TIMED := scripts/timed
 
-.PHONY: run check setup netlist layout test signoff pending views op crosscheck noise-check clean
+.PHONY: run check setup netlist layout test signoff pending views op crosscheck noise-check compare-c clean
 
 run: setup
 	$(MAKE) --no-print-directory netlist
@@ -68,6 +68,14 @@ crosscheck:
 
 clean:
 	rm -rf build
+
+# the conversion bench on a capacitance-only extraction of the same layout, for comparison with the
+# sign-off's R and C figures; needs `make layout` first, outside CI
+compare-c:
+	@grep -q '^parasitics = "rc"' signoff/bhmix.toml || { echo "compare-c: signoff/bhmix.toml has no parasitics = \"rc\" line" >&2; exit 1; }
+	@mkdir -p build && sed '/^parasitics = "rc"/d' signoff/bhmix.toml > build/bhmix_c.toml
+	signoff run build/bhmix_c.toml --only drc,lvs,pex
+	signoff sim build/bhmix_c.toml conversion -j 2
 
 # the trnoise check of the noise engine with the real LO, on the extracted netlist of one corner of a signoff run,
 # outside CI; writes NOISE_CHECK_DOC and fails when the transient and the engine differ by more than the tolerance

@@ -1,5 +1,6 @@
 import os
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -18,8 +19,14 @@ NPN_EMITTER = db.Box(-745, -785, 745, 770)
 RPPD_ENDS = [db.Box(20, -430, 1980, -130), db.Box(20, 7930, 1980, 8230)]
 
 
-# the plan's wiring budget from RT or an RF pin to the farthest base
-BASE_BUDGET = 2.0
+
+def budgets():
+    config = tomllib.loads((ROOT / 'signoff' / 'bhmix.toml').read_text())
+    return {row['figure'].split('.')[1]: row['max'] for row in config['spec']
+            if row['figure'].startswith('wires.')}
+
+
+BASE_BUDGET = budgets()['wire_loa_ohm']
 
 
 class Drawing:
@@ -337,3 +344,9 @@ def test_missing_via_layer(tmp_path, capsys):
     drawing.label('LOA', 8, 1000, 8080)
     status, _, err = run_cli([drawing.write(tmp_path / 'novia.gds'), '--nets', 'LOA'], capsys)
     assert status == 1 and 'no Via1' in err
+
+
+def test_every_net_has_a_row():
+    rows = budgets()
+    assert sorted(rows) == sorted(f'wire_{net.lower()}_ohm' for net, _, _ in wires.NETS)
+    assert all(value > 0 for value in rows.values())
