@@ -103,3 +103,43 @@ The second review read the plan and the specification without simulating. Each c
      - No bench powers the block up from 0 V, so a bias cell that does not start could pass.
      - fixed
      - The ``startup`` bench ramps VDD from 0 V with every node discharged, in 20 ns and in 2 µs, at every corner, and the rows ``startup_current``, ``startup_vb``, ``startup_slow_current`` and ``startup_slow_vb`` hold the supply current within 2% and VB within 10 mV of the dc solution. A probe with the start-up device disabled also started at the typical corner, so this bench does not show that the start-up branch is needed.
+
+Review of the first landed layout
+---------------------------------
+
+The block as it first landed (commit eeca050, every row met with capacitance-only extraction) was reviewed from its sizes, schematic, layout generator and sign-off run, with short ngspice runs in which wire resistance estimated from the generator's routes was added to the extracted netlist, and then with the whole block extracted with resistance. The redrawn layout of commit 7c6f40a answers it. Unless a row says otherwise, the figures below come from ``signoff run signoff/bhmix.toml`` at that commit, on Magic's extraction with resistance and capacitance at five corners (``doc/bhmix.md``, Operating point and Layout).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 54
+
+   * - #
+     - Case
+     - State
+     - What was done
+   * - 11
+     - The tail and bleeder source nets and the reference legs were drawn 0.3 µm wide out to edge trunks, 53 to 83 Ω in series with the degeneration, so with resistance extracted the gain fell to −3.4 dB at typ and −4.8 dB at slow, the current to half and the bleeders into triode.
+     - fixed
+     - Every degeneration resistor stands under its transistor, with the source fingers strapped on a Metal2 bus over the resistor's contact bar. Magic gave 0.54 Ω on DA and DB and 1.06 Ω on SBP and SBN at commit d05b6f1. ``parasitics = "rc"`` is set for bhmix, so every row is judged after resistance extraction. Gain and current lie within 0.33 dB and 0.7% of the capacitance-only extraction of the same layout at every corner (``make compare-c``), and every row that has a bench is met except nf_dsb.
+   * - 12
+     - RT reached VB through about 30 Ω and the decoupling was 15 to 50 Ω further, so VB moved with the LO and LOA swung 200 to 226 mV peak against 115 mV.
+     - fixed
+     - RT and half of the VB decoupling stand at each edge of the array, joined on stacked metal up to TopMetal1 (0.27 Ω by hand for a pad, 0.28 Ω to the plate). LOA reaches 109 to 118 mV peak at the five corners, 3% above the capacitance-only figures.
+   * - 13
+     - The base nets ran 20 to 30 Ω from RT or the RF pin to the farthest base, against 3.4 Ω of base resistance, and raised DSB NF from 13.98 to 14.92 dB at slow. Magic gives no resistance to wires that reach an npn13G2.
+     - fixed, with a tool gap recorded
+     - Each base row is fed from a 14 µm TopMetal2 bus through a TopMetal1 column strap. The project's own check ``irismixsizer.wires`` gives 0.74 to 1.11 Ω to the farthest base, and the rows ``wire_loa`` to ``wire_rfn`` hold 2 Ω. The emitter and collector nets have rows of 14 Ω and 20 Ω, set by runs with the resistance added to the netlist at slow (``doc/wires.md``). Magic's gap stands in ``signoff/pending`` as ``bhmix:pex:npn_wires`` with a reason that starts with 'tool:'. The tests of the check hold a hand sum of a strap with vias, a strap 2% past the base budget and 2% inside it, and missing, empty, truncated and garbled GDS files.
+   * - 14
+     - Pair B was not the mirror of pair A outside the array and the pairs sat on opposite halves of it, so OUTN − OUTP was 0.65 to 0.91 mV without mismatch, and the bench read only one tail and one bleeder.
+     - fixed
+     - The pairs are interleaved in one array in which each transistor has its centroid on the axis, and the tails, degeneration, bleeders and references are mirrored about it. The conversion bench reads both tails and both bleeders and prints the lower of each, and the row ``output_offset`` holds the magnitude of OUTP − OUTN under 0.2 mV. It reads 0.014 to 0.153 mV, the most at slow. The wire check finds the B side 4 to 8% higher than the A side on the base, emitter and collector nets, so the mirror is not exact in the metal.
+   * - 15
+     - At slow and slow_lowres the tail drain-source voltage falls to 0.12 V against a saturation voltage near 0.14 V, so the tails are in triode at the LO peaks. The emitter headroom row passes because it includes the degeneration drop.
+     - open
+     - The conversion bench prints ``tail_vds_min`` for both tails. After resistance extraction it reads 0.109 V at slow and 0.106 V at slow_lowres, so the case stands. The row on the tail's saturation margin and the bias change that meets it come with the redesign for noise margin, because a project row is entered only once it passes.
+   * - 16
+     - The noise bench referred the output noise to the frozen-LO gain, 0.57 to 0.94 dB above the transient conversion gain, so DSB NF read 13.98 dB at slow where the true figure was about 14.88 dB, and the trnoise check did not inject the source.
+     - fixed
+     - The noise bench refers the source's signal sidebands to the conversion of its own transient with the real LO and prints ``signal_gain_db`` beside ``static_gain_db``. A closed-form test with a 1 dB input pole at 2.41 GHz fails with the old denominator, ``make crosscheck`` compares the gain used with the conversion bench at five corners within 0.2 dB, and the trnoise check injects the RF source (``doc/noise_check_slow.md``). With the layout of this review extracted with resistance, nf_dsb reads 13.86 to 15.60 dB and stays open in ``signoff/pending``.
+
+A trim DAC tapped at the RT pins of the first layout would have seen 55 to 60 Ω of wire beside 25 Ω of RT. The RT end pads of the redrawn layout leave Metal2 to Metal4 free at their outer ends for separate force and sense lines, and the DAC itself is not built yet (pending ``block:trim_dac``).

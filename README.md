@@ -24,11 +24,11 @@ Both commands start from a fresh clone and do all the set-up (a virtual environm
 
 `.ci/run` installs what it needs and then runs `make check`.
 
-Other targets: `make netlist` (render into `build/`), `make layout`, `make test`, `make signoff`, `make views`, which copies the freshly rendered netlist and benches over the committed ones in `cells/` and `benches/` after a change of sizes or templates, `make crosscheck`, which compares the gain and IIP3 of the last signoff run with their second routes at all five corners, and `make noise-check`, which compares the noise engine with a transient of the extracted block in which trnoise sources stand for the dominant devices and the RF source (outside CI; the typical corner of `build/signoff/bhmix` unless `NOISE_CHECK_CORNER` and `NOISE_CHECK_RUN` say otherwise, with `NOISE_CHECK_WORKERS` runs at a time; its run time is in doc/noise.md). `irismixsizer theory` prints the paper's worked examples and writes the figures of `doc/figures/`.
+Other targets: `make netlist` (render into `build/`), `make layout`, `make test`, `make signoff`, `make views`, which copies the freshly rendered netlist and benches over the committed ones in `cells/` and `benches/` after a change of sizes or templates, `make compare-c`, which runs the conversion bench on a capacitance-only extraction of the drawn layout for comparison with the sign-off's resistance and capacitance figures (outside CI), `make crosscheck`, which compares the gain and IIP3 of the last signoff run with their second routes at all five corners, and `make noise-check`, which compares the noise engine with a transient of the extracted block in which trnoise sources stand for the dominant devices and the RF source (outside CI; the typical corner of `build/signoff/bhmix` unless `NOISE_CHECK_CORNER` and `NOISE_CHECK_RUN` say otherwise, with `NOISE_CHECK_WORKERS` runs at a time; its run time is in doc/noise.md). `irismixsizer theory` prints the paper's worked examples and writes the figures of `doc/figures/`.
 
 ## Tools that the project needs
 
-The machine must provide ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. `signoff` is the project's sign-off command. It judges DRC, LVS, extraction and every specification row over corners on the extracted netlist. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and no release is cut while that file holds a row.
+The machine must provide ngspice, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. `signoff` is the project's sign-off command. It judges DRC, LVS, extraction and every specification row over corners on the netlist that Magic extracts with resistance and capacitance (doc/bhmix.md, Extraction). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and no release is cut while that file holds a row.
 
 The limits are `signoff/bhmix.limits.toml`, a copy of the locked specification, which is never edited here.
 

@@ -45,17 +45,21 @@ VB must also be a low impedance at the LO frequency, because the LO current of b
 
 ## Operating point
 
-From `signoff sim signoff/bhmix.toml conversion` and `twotone` on the extracted netlists of the committed design, on 2026-12-23, LO on at 0.65 V peak open-circuit from 50 Ω (about +0.2 dBm available), averages over the 100 ns nominal window. Each `signoff run` writes the figures it judged to `spec/table.md`.
+From `signoff run signoff/bhmix.toml` at commit 7c6f40a, on the netlists that Magic extracted with resistance and capacitance, with the LO on at 0.65 V peak open-circuit from 50 Ω (about +0.2 dBm available). Levels are averages over the conversion bench's window (doc/benches.md), and NF is the noise bench's DSB figure (doc/noise.md). Each `signoff run` writes the figures it judged to `spec/table.md`.
 
-| Corner | IDD (mA) | gain (dB) | IIP3 (dBm) | LOA peak (mV) | VB (V) | lowest emitter (V) | outputs (V) | bleeder VSD (V) | lowest tail VDS (V) |
-|---|---|---|---|---|---|---|---|---|---|
-| typ | 3.194 | 12.05 | −3.52 | 110.6 | 1.036 | 0.256 | 0.706 | 0.260 | 0.167 |
-| slow | 2.636 | 11.03 | −3.07 | 115.0 | 0.988 | 0.199 | 0.610 | 0.264 | 0.122 |
-| fast | 3.804 | 12.61 | −3.89 | 106.5 | 1.066 | 0.293 | 0.816 | 0.247 | 0.195 |
-| slow_lowres | 3.252 | 11.26 | −3.41 | 106.3 | 0.990 | 0.201 | 0.593 | 0.280 | 0.121 |
-| fast_highres | 3.082 | 12.32 | −3.70 | 115.2 | 1.055 | 0.282 | 0.835 | 0.229 | 0.188 |
+| Corner | IDD (mA) | gain (dB) | IIP3 (dBm) | NF DSB (dB) | LOA peak (mV) | VB (V) | lowest emitter (V) | outputs (V) | bleeder VSD (V) | lowest tail VDS (V) | output offset (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 3.173 | 11.46 | −4.12 | 14.61 | 113.5 | 1.037 | 0.238 | 0.707 | 0.260 | 0.153 | 0.040 |
+| slow | 2.617 | 10.43 | −3.68 | 15.60 | 117.8 | 0.988 | 0.183 | 0.612 | 0.263 | 0.109 | 0.153 |
+| fast | 3.779 | 11.98 | −4.50 | 13.86 | 109.3 | 1.067 | 0.273 | 0.816 | 0.247 | 0.179 | 0.016 |
+| slow_lowres | 3.223 | 10.47 | −3.88 | 15.30 | 109.1 | 0.990 | 0.183 | 0.595 | 0.279 | 0.106 | 0.014 |
+| fast_highres | 3.064 | 11.85 | −4.35 | 14.18 | 118.0 | 1.056 | 0.263 | 0.835 | 0.229 | 0.173 | 0.048 |
 
-The supply current spreads by +19% and −17% about the typical value, mostly because the tail current follows 1/R of the rppd reference (±10%) and the weak-inversion slope of the reference devices. That spread is by design, since the gain depends on IQ RL, but it leaves the fast corner 5% below the 4 mA limit. The DSB noise figure is in `doc/noise.md`. The gain flatness over ±3 dB of LO (a stretch row of 1 dB) is 1.06 to 1.60 dB, so that stretch row is missed at every corner.
+The bleeder VSD and the lowest tail VDS are the lower of the two sides. The supply current spreads by +19% and −18% about the typical value, mostly because the tail current follows 1/R of the rppd reference (±10%) and the weak-inversion slope of the reference devices. That spread is by design, since the gain depends on IQ RL, but it leaves the fast corner 6% below the 4 mA limit. The DSB noise figure misses its 14 dB limit at every corner but fast, and the row is open in `signoff/pending`. At slow and slow_lowres the tails reach 0.106 to 0.109 V of drain-source voltage at the LO peaks, below their saturation voltage of about 0.14 V. The gain flatness over ±3 dB of LO (a stretch row of 1 dB) is 1.85 to 2.79 dB, so that stretch row is missed at every corner.
+
+## Extraction
+
+Every figure of the block is taken on the netlist that Magic extracts in signoff's pex check with resistance and capacitance (`parasitics = "rc"` in the cell's entry of signoff/bhmix.toml). Magic gives no resistance to the wires that reach an npn13G2, so the base, emitter and collector wiring of the pairs and of the VB replica is in the netlist with its capacitance only. The project's own check `irismixsizer.wires` computes those paths from the GDS and the rows `wire_*` hold them under their budgets (doc/wires.md), and `signoff/pending` records the gap in a row whose reason starts with 'tool:'. The extraction holds no inductance and no substrate network. No second extractor has been run on the block.
 
 ## Bench conventions
 
@@ -108,17 +112,18 @@ Hand estimates from the kit's typical sheet and cut resistances (Metal1 110 mΩ/
 | RT LOA end to the farthest LOA base (column 29) | 1.55 Ω: pad 0.27 Ω, plate and 196 TopVia2 0.01 Ω, 239 µm of bus 0.19 Ω, 14 TopVia2 0.08 Ω, 52 µm of column strap 0.19 Ω, one unit's share of the spine cuts and its base plate about 0.8 Ω |
 | RFP pin to the farthest RFP base (column 31) | 1.25 Ω: 225 µm of bus 0.18 Ω, TopVia2 0.08 Ω, column strap 0.19 Ω, unit 0.8 Ω |
 
-Magic's resistance extraction of commit 096e3c3 (the network between the MOS source terminals and the resistor terminal, equal currents in every finger) gives 0.54 Ω for DA and DB and 1.06 Ω for SBP and SBN. It gives 6.1 Ω for each unit leg, 16.1 Ω for SBR and 7.2 Ω for NS2, because it counts the contact of the kit's rppd cell, whose single contact bar is as narrow as the resistor, so that this part scales with the resistor (0.3% of 2080 Ω and of 5 kΩ). Magic gives no resistance to the wires that reach an npn13G2, so the base paths rest on the estimates above until the project's own path check exists.
+Magic's resistance extraction of commit d05b6f1 (the network between the MOS source terminals and the resistor terminal, equal currents in every finger) gives 0.54 Ω for DA and DB and 1.06 Ω for SBP and SBN. It gives 6.1 Ω for each unit leg, 16.1 Ω for SBR and 7.2 Ω for NS2, because it counts the contact of the kit's rppd cell, whose single contact bar is as narrow as the resistor, so that this part scales with the resistor (0.3% of 2080 Ω and of 5 kΩ). Magic gives no resistance to the wires that reach an npn13G2. The project's own check gives 0.74 to 1.11 Ω from RT or the RF pin to the farthest base at commit 7c6f40a (doc/wires.md), within the estimates above.
 
 Every track that carries tail, bleeder or load current is held to the maximum current densities of "SG13G2 Process Specification", section 2.15 (1 mA/µm on Metal1 wider than 0.36 µm and 0.36 mA below, 2 mA/µm on Metal2 to Metal5, 15 mA/µm on TopMetal1, 0.3 mA for each contact, 0.4 mA for each Via1 to Via4, 1.4 mA for each TopVia1; 11 years at 105 °C) and to the rppd limit of section 2.8 (1.2 mA/µm). A tail carries up to 1.6 mA: each of its 17 source and 16 drain fingers (0.16 µm Metal1) carries about 0.1 mA on three cuts, the drain bus joins a 4 µm Metal2 strap (8 mA) to a 6 µm Metal3 emitter bus (12 mA) through 96 Via2, and xrda is 32 µm wide (0.05 mA/µm). A bleeder carries about 1.1 mA on 12 fingers, and with its load up to 1.6 mA leaves on a 4 µm Metal2 strap to a 6 µm Metal3 collector bus; the load's 0.5 mA crosses on a 1 µm Metal3 jumper through eight Via2. The supply buses are 10 µm wide on Metal2 to Metal5 (3.5 mA in all).
 
-Conversion bench, commit 096e3c3, `signoff sim signoff/bhmix.toml conversion --corner typ,slow -j 2` with `parasitics = "rc"`, and the same with the cell's `parasitics` entry removed for capacitance only:
+The conversion bench at commit 7c6f40a, with resistance and capacitance from `signoff run signoff/bhmix.toml` and with capacitance only from `make compare-c`, which extracts the same layout without the cell's `parasitics` entry:
 
-| Corner | extraction | gain (dB) | IDD (mA) | LOA peak (mV) | bleeder VSD (V) | lowest tail VDS (V) | lowest emitter (V) | flatness (dB) |
+| Corner | gain, C (dB) | gain, R and C (dB) | change (dB) | IDD, C (mA) | IDD, R and C (mA) | change | LOA peak, C (mV) | LOA peak, R and C (mV) |
 |---|---|---|---|---|---|---|---|---|
-| typ | capacitance | 11.68 | 3.189 | 110.2 | 0.257 | 0.158 | 0.245 | 2.28 |
-| typ | R and C | 11.46 | 3.173 | 113.5 | 0.260 | 0.153 | 0.238 | 2.34 |
-| slow | capacitance | 10.68 | 2.632 | 114.6 | 0.262 | 0.114 | 0.189 | 2.20 |
-| slow | R and C | 10.43 | 2.616 | 117.8 | 0.263 | 0.109 | 0.183 | 2.19 |
+| typ | 11.68 | 11.46 | −0.22 | 3.189 | 3.173 | −0.5% | 110.2 | 113.5 |
+| slow | 10.68 | 10.43 | −0.25 | 2.632 | 2.617 | −0.6% | 114.6 | 117.8 |
+| fast | 12.22 | 11.98 | −0.24 | 3.798 | 3.779 | −0.5% | 106.0 | 109.3 |
+| slow_lowres | 10.80 | 10.47 | −0.33 | 3.246 | 3.223 | −0.7% | 105.9 | 109.1 |
+| fast_highres | 12.03 | 11.85 | −0.18 | 3.078 | 3.064 | −0.5% | 114.8 | 118.0 |
 
-With resistance the gain drops by 0.22 dB at typ and 0.25 dB at slow and the supply current by 0.5% and 0.6%, against −3.4 dB and half the current in the first layout. LOA swings 3% more, because the VB decoupling now sits behind the RT pads and the kit's MIM plates rather than on the bus. The capacitance-only gain is 0.37 dB below the first layout's (12.05 dB at typ, 11.03 dB at slow) and the flatness is about 1 dB worse, because the stacked base spines couple to the emitter and collector spines and to each other's buses (EA to RFP 72 fF, EA to LOA 57 fF, LOA to OUTP 52 fF, LOA to LOB 67 fF in the capacitance-only extraction). Moving the collector and emitter spines off the upper layers recovered 0.35 dB of that loss. One conversion run at typ and slow with `-j 2` took 3 min 15 s on this machine, Magic's extraction with resistance included.
+With resistance the gain drops by 0.18 to 0.33 dB and the supply current by 0.5 to 0.7%, against −3.4 dB and half the current in the first layout. LOA swings 3% more, because the VB decoupling now sits behind the RT pads and the kit's MIM plates rather than on the bus. The capacitance-only gain is about 0.4 dB below the first layout's (12.05 dB at typ, 11.03 dB at slow) and the flatness about 1 dB worse, because the stacked base spines couple to the emitter and collector spines and to each other's buses (EA to RFP 72 fF, EA to LOA 57 fF, LOA to OUTP 52 fF, LOA to LOB 67 fF in the capacitance-only extraction of commit d05b6f1). Moving the collector and emitter spines off the upper layers recovered 0.35 dB of that loss. The capacitance-only figures were made by the commands of `make compare-c` with `-j 5` in place of `-j 2`, which took 91 s for five corners on eight cores.

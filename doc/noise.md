@@ -44,23 +44,23 @@ The bench is part of signoff/bhmix.toml and runs in every `signoff run`.
 
 ## Results on the extracted netlist
 
-From `signoff run signoff/bhmix.toml --only spec` at commit ebecd9c, on the extracted netlists (Magic, capacitance only). The limit is 14 dB (max). `gain_db` is the conversion bench's figure from the same run.
+From `signoff run signoff/bhmix.toml` at commit 7c6f40a, on the netlists that Magic extracted with resistance and capacitance. The limit is 14 dB (max). `gain_db` is the conversion bench's figure from the same run.
 
-| corner | nf_dsb_db | nf_ssb_db | gain_db | signal_gain_db | static_gain_db | V_LO (mV) | pairs | tails | bleeders | RT | source | loads | bench load |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 13.85 | 16.86 | 12.05 | 12.06 | 12.81 | 110.6 | 43.5 | 21.9 | 14.5 | 11.0 | 5.0 | 3.7 | 0.4 |
-| slow | 14.88 | 17.89 | 11.03 | 11.03 | 11.95 | 115.0 | 42.6 | 24.0 | 15.7 | 9.2 | 4.0 | 4.1 | 0.5 |
-| fast | 13.05 | 16.06 | 12.61 | 12.61 | 13.24 | 106.5 | 43.9 | 20.2 | 13.5 | 12.7 | 5.9 | 3.4 | 0.3 |
-| slow_lowres | 14.37 | 17.38 | 11.26 | 11.26 | 12.19 | 106.3 | 45.2 | 20.8 | 14.7 | 10.8 | 4.3 | 3.8 | 0.4 |
-| fast_highres | 13.57 | 16.58 | 12.32 | 12.32 | 12.89 | 115.2 | 41.8 | 23.3 | 14.5 | 10.8 | 5.4 | 3.7 | 0.4 |
+| corner | nf_dsb_db | nf_ssb_db | gain_db | signal_gain_db | static_gain_db | V_LO (mV) | pairs | tails | bleeders | RT | source | loads | wiring | RF bias | bench load |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 14.61 | 17.62 | 11.46 | 11.46 | 12.68 | 113.4 | 40.4 | 21.1 | 13.7 | 9.6 | 4.4 | 3.5 | 5.7 | 1.2 | 0.4 |
+| slow | 15.60 | 18.61 | 10.43 | 10.44 | 11.81 | 117.8 | 39.8 | 23.1 | 14.9 | 8.2 | 3.6 | 3.8 | 5.3 | 0.8 | 0.4 |
+| fast | 13.86 | 16.87 | 11.98 | 11.98 | 13.10 | 109.3 | 40.5 | 19.4 | 12.8 | 11.1 | 5.1 | 3.2 | 6.1 | 1.6 | 0.3 |
+| slow_lowres | 15.30 | 18.31 | 10.47 | 10.48 | 12.00 | 109.1 | 42.2 | 20.0 | 14.0 | 9.5 | 3.8 | 3.6 | 5.6 | 1.0 | 0.3 |
+| fast_highres | 14.18 | 17.19 | 11.85 | 11.86 | 12.77 | 118.0 | 38.7 | 22.4 | 13.8 | 9.5 | 4.9 | 3.5 | 5.7 | 1.3 | 0.4 |
 
-The group columns are shares of the total output noise in percent. Bias, RF bias resistors, LO port and wiring together stay under 0.1%. The noise bench's transient gain lies within 0.003 dB of the conversion bench's at every corner. The NF misses the limit at slow (by 0.88 dB) and slow_lowres (by 0.37 dB), and the row is open in `signoff/pending`. Before the referral the same runs read 0.6 to 0.9 dB lower (13.13 dB at typ and 13.98 dB at slow at commit eeca050). The redesign that must find the difference comes after the layout is extracted with resistance (`doc/attempts/nf_dsb.md`).
+The group columns are shares of the total output noise in percent, and bias and LO port stay under 0.1%. The noise bench's transient gain lies within 0.01 dB of the conversion bench's at every corner. The NF misses the limit at every corner but fast, by 1.60 dB at slow, and the row is open in `signoff/pending`. Against the capacitance-only extraction of the first layout (commit ebecd9c: 13.85 dB at typ, 14.88 dB at slow, 13.05, 14.37 and 13.57 dB at the other corners) it is 0.6 to 0.9 dB higher. Three things changed with the redrawn layout and the resistance: the transient gain is about 0.6 dB lower (doc/bhmix.md, Layout), the frozen gain now lies 0.9 to 1.5 dB above the transient one instead of 0.6 to 0.9 dB, and the extracted wire resistance adds 5.3 to 6.1% of the output noise, which the capacitance-only netlist could not hold. Magic's netlist still has no resistance in the wires that reach an npn13G2. Runs with that resistance added at slow (doc/wires.md) raise the NF by 0.06 dB for the drawn base wiring taken as shared by every unit and by 0.08 dB for the drawn emitter wiring placed at every unit.
 
 ## Comparison with the paper's model
 
 `python -m irismixsizer.noise_engine paper --lo-peak-mv 110.69` evaluates the paper's model (irismixsizer.noise) at IQ = 1.5 mA per pair, the LO at LOA of the typical corner (α = 2.14) and rb = 3.37 Ω, which is (rbx + rbi) of one npn13G2 with Nx = 1 from the kit's VBIC card at hbt_typ, over 32 units. It gives 8.65 dB by equation (33), 7.57 dB DSB with the source folded through every band, and 6.19 dB DSB with the source in the signal bands only. Shot noise is 89% of its output noise and rb 11%.
 
-The engine's figure for the core alone, the pairs and the source with every other group removed, is 13.85 + 10 log((43.51 + 4.97) / 100) = 10.7 dB at typ (the run of commit ebecd9c above), 3.1 dB above the model's 7.57 dB. Of that, about 0.76 dB is the pairs' response at 2.4 GHz, which the model leaves out and the referral to the transient gain brings in. The engine's pair group holds noise that the model omits or idealises: the emitter, collector and substrate resistances and the base current shot noise at the finite β of the kit's VBIC card. The engine's source sees the balun, which passes the source at each band by its transfer, where the model folds the source through every band at full weight. The rest of the block, the tails, bleeders, RT and loads, adds another 3.1 dB (10 log (100 / 48.5)), which the model does not hold.
+The engine's figure for the core alone, the pairs and the source with every other group removed, is 13.85 + 10 log((43.51 + 4.97) / 100) = 10.7 dB at typ (the run of commit ebecd9c, on the first layout with capacitance only), 3.1 dB above the model's 7.57 dB. Of that, about 0.76 dB is the pairs' response at 2.4 GHz, which the model leaves out and the referral to the transient gain brings in. The engine's pair group holds noise that the model omits or idealises: the emitter, collector and substrate resistances and the base current shot noise at the finite β of the kit's VBIC card. The engine's source sees the balun, which passes the source at each band by its transfer, where the model folds the source through every band at full weight. The rest of the block, the tails, bleeders, RT and loads, adds another 3.1 dB (10 log (100 / 48.5)), which the model does not hold.
 
 ## Tests
 

@@ -39,3 +39,7 @@ The committed design is attempt 2. `signoff sim signoff/bhmix.toml noise` on its
 ## State after the referral to the transient gain
 
 The figures above divide the output noise by the source's signal sidebands as the frozen runs see them, at 10 MHz, where the pairs show no roll-off. Since commit ebecd9c the noise bench refers them to the conversion of its own transient with the real LO (`doc/noise.md`), and the same design reads 13.85 dB (typ), 14.88 dB (slow), 13.05 dB (fast), 14.37 dB (slow_lowres) and 13.57 dB (fast_highres) from `signoff run signoff/bhmix.toml --only spec` at that commit. Attempt 2 met the row only by the frozen denominator. The row misses at slow by 0.88 dB and at slow_lowres by 0.37 dB, and stands open in `signoff/pending`. No resizing was done with this change, because the layout must first be extracted with resistance, which moves every figure.
+
+## State after resistance extraction
+
+The layout was redrawn with the pairs interleaved and every bias strap under 2 Ω, and the block is now extracted with resistance and capacitance. The same sizes read 14.61 dB (typ), 15.60 dB (slow), 13.86 dB (fast), 15.30 dB (slow_lowres) and 14.18 dB (fast_highres) from `signoff run signoff/bhmix.toml` at commit 7c6f40a (doc/noise.md, Results). The row misses at every corner but fast, by 1.60 dB at slow. The transient gain is about 0.6 dB below the first layout's, and the extracted wiring adds 5.3 to 6.1% of the output noise. No resizing was done with the layout, and the attempts above were made on the first layout with capacitance only.
