@@ -1,5 +1,27 @@
 # Attempts on nf_dsb
 
+## Budget for the redesign
+
+The starting point is the interleaved layout of commit 7c6f40a, extracted with resistance and capacitance, from `signoff run signoff/bhmix.toml` at that commit (doc/noise.md, Results). The targets of the redesign are a DSB NF of at most 13.5 dB and a gain of at least 11 dB at the worst corner, IIP3 at least −4.5 dBm and a supply current of at most 3.8 mA (the limits stay at 14 dB, 10 dB, −6 dBm and 4 mA).
+
+| Corner | nf_dsb_db | gain_db | IDD (mA) | pairs | tails | bleeders | RT | wiring | loads | source | RF bias |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 14.61 | 11.46 | 3.173 | 40.4% | 21.1% | 13.7% | 9.6% | 5.7% | 3.5% | 4.4% | 1.2% |
+| slow | 15.60 | 10.43 | 2.617 | 39.8% | 23.1% | 14.9% | 8.2% | 5.3% | 3.8% | 3.6% | 0.8% |
+| slow_lowres | 15.30 | 10.47 | 3.223 | 42.2% | 20.0% | 14.0% | 9.5% | 5.6% | 3.6% | 3.8% | 1.0% |
+
+At slow the target needs the total output noise over the source's signal part to fall by 2.1 dB, to 62% of today's. The pairs and the source together are 43% of the total, so if they stayed where they are, the other 57% would have to fall to 19%, by two thirds. The budget therefore has to come from both sides: less noise from the rest of the block, and less of every group referred to the input through more current or more gain.
+
+| Step | Group it acts on | Expected at slow |
+|---|---|---|
+| NTAIL wiring: one unfolded phase of the slow run puts almost all of the wiring group on the resistance of the NTAIL net between the reference and the tail gates, up to about 2.3 kΩ in one branch | wiring, 5.3% | −0.2 dB |
+| layout capacitance at 2.4 GHz: the frozen gain lies 1.2 to 1.5 dB above the transient one, against 0.6 to 0.9 dB on the first layout, and the capacitance-only gain lost about 0.4 dB to spine coupling | the transient gain, every group but the source's signal part | −0.3 to −0.6 dB |
+| current spread: the tail current follows 1/R of the rppd reference and the weak-inversion slope of its devices, so slow runs 18% below typical; every current-noise group referred to the input scales about as 1/IQ | pairs, tails, bleeders, loads, about 80% | −0.5 to −0.8 dB for 20% more IQ at slow, if the fast corner stays under 3.8 mA |
+| bleeder degeneration: the bleeders' noise current falls as their source resistance grows, inside the 0.26 V of VSD that they have at slow | bleeders, 14.9% | −0.2 dB for 1.4 times the resistance |
+| RT: its noise enters at the LO bases like base resistance | RT, 8.2% | −0.2 dB at half the value, if the LO at the bases is kept |
+
+The sum is 1.4 to 2.0 dB, so the target is reached only if most of the steps deliver their upper figure. The tail degeneration is not in the list, because at slow the tails already reach 0.106 to 0.109 V of drain-source voltage at the LO peaks, below their saturation voltage (design review case 15), and the LO drive is not in it, because attempt 1 below showed that a harder drive moves noise from the pairs to the tails.
+
 The DSB noise figure is measured by the `noise` command bench on the extracted netlist (`irismixsizer.noise_engine`). The limit is 14 dB at every corner. The starting point is the design of `design/bhmix.sizes.toml` before the attempts below, with the figures from `signoff run signoff/bhmix.toml` on 2026-12-23.
 
 | Corner | nf_dsb_db | pairs | tails | bleeders | RT | source | loads |
