@@ -6,21 +6,25 @@ CI runs `.ci/run`, which installs the virtual environment and then runs `make ch
 
 The project's CI on record ran commit 4a94eca, when KLU was still the solver: netlist 0.4 s, layout 5.7 s, tests 26.1 s and signoff 920.4 s (spec 603 s, faults 316 s), 1032 s in all. Its faults check failed, because the half_load copy found no operating point under KLU at the slow corner, so conversion_gain errored there instead of failing. KLU was dropped in commit e8bb9b8, and every transient now uses ngspice's default sparse solver.
 
-The run below is `.ci/run` on a clean clone of commit 84fa49e, with an empty HOME, pinned to two cores with `taskset -c 0,1` on the 8-core development machine, with nothing else running, on 2026-12-23.
+The run below is `.ci/run` on a clean clone of commit 61ef1dc, with `parasitics = "rc"` for bhmix, an empty HOME and `env -i`, pinned to two cores with `taskset -c 0,1` on the 8-core development machine, on 2026-12-23. Three runs of the conversion and noise benches were using the other six cores at the same time, each pinned to two of them.
 
 | Step | Wall time |
 |---|---|
-| install (venv and Python packages from PyPI) | 55 s |
-| netlist (render the cell and the benches) | 0.3 s |
-| layout (KLayout generator) | 4.6 s |
-| tests (pytest, 552 passed and 3 listed misses) | 24.6 s |
-| signoff: drc | 189 s |
-| signoff: lvs | 7 s |
-| signoff: pex | 6 s |
-| signoff: spec (conversion, twotone, noise and startup at five corners) | 1446 s |
-| signoff: faults (no_degeneration and half_load, each rerunning the conversion bench at five corners) | 836 s, both caught |
-| signoff as a whole | 2283 s, SIGNOFF OPEN (lef and the trim rows open) |
-| total | 39 min 28 s |
+| install (venv and Python packages from PyPI) | 31 s |
+| netlist (render the cell and the benches) | 0.1 s |
+| layout (KLayout generator) | 3.6 s |
+| tests (pytest, 620 passed and 3 listed misses) | 16.1 s |
+| signoff: drc | 20 s |
+| signoff: lvs | 6 s |
+| signoff: pex (Magic, resistance and capacitance) | 17 s |
+| signoff: spec (conversion, twotone, noise and startup at five corners, wires once) | 1956 s |
+| signoff: faults (no_degeneration and half_load, each running the conversion bench at typ) | 228 s, both caught |
+| signoff as a whole | 2184.5 s, SIGNOFF OPEN (lef, nf_dsb and the trim rows open) |
+| total | 37 min 15 s |
+
+The resistance raises the cost of every transient. One conversion run at typ took 172 s on the R and C netlist in a whole `signoff run` on eight cores and 80 s on the capacitance-only netlist of the same layout in `make compare-c`'s simulation with five jobs (commit 7c6f40a, from the times of each run folder's deck and result files), and 156 s in the two-core CI run above. The one-corner rows that the faults must fail (`supply_current_typ` and `conversion_gain_typ`) keep the faults at 228 s, against 836 s when each fault copy ran the conversion bench at five corners.
+
+The run before resistance extraction, on a clean clone of commit 84fa49e with the same pinning and nothing else running, took 39 min 28 s (spec 1446 s, faults 836 s at five corners, drc 189 s).
 
 A clean-clone run of commit 8e0a1ca (36 min 3 s) ended SIGNOFF FAIL, because the half_load copy's layout build failed: the kit's PCell library writes a preprocessed module to the temp folder under a fixed name and deletes it afterwards, and the two fault copies drew their layouts at the same time. The race is known upstream (IHP-Open-PDK issue "KLayout PCell library registers zero PCells when two processes load an IHP technology concurrently", fixed there by the pull request "fix(pycell): give each process its own preprocessing directory"), but the kit on this machine predates the fix. Since then every KLayout run of `make layout` has a temp folder of its own.
 
