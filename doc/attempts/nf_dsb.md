@@ -65,3 +65,15 @@ The figures above divide the output noise by the source's signal sidebands as th
 ## State after resistance extraction
 
 The layout was redrawn with the pairs interleaved and every bias strap under 2 Ω, and the block is now extracted with resistance and capacitance. The same sizes read 14.61 dB (typ), 15.60 dB (slow), 13.86 dB (fast), 15.30 dB (slow_lowres) and 14.18 dB (fast_highres) from `signoff run signoff/bhmix.toml` at commit 7c6f40a (doc/noise.md, Results). The row misses at every corner but fast, by 1.60 dB at slow. The transient gain is about 0.6 dB below the first layout's, and the extracted wiring adds 5.3 to 6.1% of the output noise. No resizing was done with the layout, and the attempts above were made on the first layout with capacitance only.
+
+## Probes on the interleaved layout
+
+Two probes sized the levers of the budget before the attempts. Each ran on a copy of commit 447f903 with one change, with `make netlist layout views`, `signoff run signoff/bhmix.toml --only drc,lvs,pex` (both passed), `signoff sim signoff/bhmix.toml noise --corner slow -j 1` and `signoff sim signoff/bhmix.toml conversion -j 2` at the corners named.
+
+| Probe | Change | NF at slow (dB) | gain at slow (dB) | IDD slow / fast (mA) | lowest tail VDS at slow (V) |
+|---|---|---|---|---|---|
+| start | none (commit 7c6f40a) | 15.60 | 10.43 | 2.617 / 3.779 | 0.109 |
+| more current | `tail_ref_mult` 11 to 13, about 18% more tail and bleeder current | 15.04 | 11.74 | 3.033 / 4.393 | 0.081 |
+| fewer units | 16 units in 2 rows for each transistor, the generator's array called with two rows | 15.80 | 10.27 | 2.589 / not run | 0.097 |
+
+More current takes 0.57 dB off the NF at slow and adds 1.3 dB of gain, since RL stays, but the fast corner then draws 4.39 mA and the tails lose another 28 mV of headroom at slow. The current lever therefore works only together with a narrower spread over the corners. Half the units lower the pairs' capacitance (the frozen gain lies 1.09 dB above the transient one, against 1.37 dB), but the base resistance doubles, and the NF rises by 0.19 dB.
