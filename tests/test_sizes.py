@@ -47,6 +47,8 @@ def test_garbled_toml_fails(tmp_path):
     ("lo", "cap_w_um", 73.0, 73.1),
     ("vb", "decap_w_um", 73.0, 73.1),
     ("pair", "nx", 10, 11),
+    ("bias", "ratio", 10, 11),
+    ("bias", "ratio", 2, 1),
     ("load", "w_um", 0.5, 0.49),
     ("pair", "le_um", 0.9, 0.91),
     ("tail", "finger_w_um", 10.0, 10.01),

@@ -37,14 +37,9 @@ bias_w_um = 0.5
 bias_l_um = 3.9
 
 [bias]
-core_fingers = 5
-core_finger_w_um = 10.0
-core_l_um = 1.0
 ratio = 8
 ref_w_um = 1.0
-ref_l_um = 55.0
-cascode_fingers = 5
-cascode_l_um = 0.5
+ref_l_um = 45.8
 mirror_w_um = 5.0
 mirror_l_um = 2.0
 tail_ref_mult = 11
