@@ -37,7 +37,7 @@ RING_WIDTH = 1000
 
 # rows of the bias circuit; the middle groups sit on the axis, mirrored about it, and the flanks run outwards
 TAILS = [('xmta', 'xrda'), ('xmbs', 'xrbs'), ('xmtr', 'xrdr'), ('xmvs', 'xrvs'), ('xmtb', 'xrdb')]
-NMOS_LEFT = ['xrref', 'xqn2', 'xqn1', 'xrfp']
+NMOS_LEFT = ['xqn2', 'xrref', 'xqn1', 'xrfp']
 NMOS_RIGHT = ['xms2', 'xms1', ('xmtrep', 'xrdrep'), 'xqr', 'xmel', 'xms', 'xrfn']
 BLEEDERS = [('xmbp', 'xrbp', 'xrlp'), ('xmblr', 'xrbr', None), ('xmbn', 'xrbn', 'xrln')]
 PMOS_LEFT = ['xmp3', 'xms3', 'xmp2', 'xmp1']

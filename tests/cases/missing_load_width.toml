@@ -38,7 +38,7 @@ bias_l_um = 3.9
 [bias]
 ratio = 8
 ref_w_um = 1.0
-ref_l_um = 45.8
+ref_l_um = 45.7
 mirror_w_um = 5.0
 mirror_l_um = 2.0
 tail_ref_mult = 11
