@@ -6,8 +6,8 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from parts import (Block, Part, box, cap_part, leg_part, mos_part, npn_part, npn_unit,  # noqa: E402
-                   read_netlist, res_part)
+from parts import (Block, Part, box, cap_part, leg_part, mos_part, npn_part,  # noqa: E402
+                   npn_unit, read_netlist, res_part)
 
 PROBED_NETS = ['VB', 'LOA', 'LOB', 'EA', 'EB', 'DA', 'DB', 'SBP', 'SBN', 'NTAIL', 'NBL', 'PB', 'NB1', 'ER', 'VTG',
                'NAMP', 'PG']
@@ -46,7 +46,11 @@ RESISTORS = ['xrtg']
 
 SUPPLIES = ['VSS', 'VDD']
 MIRRORED = [('LOA', 'LOB'), ('EA', 'EB'), ('OUTP', 'OUTN'), ('RFP', 'RFN'), ('DA', 'DB'), ('SBP', 'SBN')]
-TRACK_WIDTHS = {'VDD': 1.0, 'VSS': 1.0, 'VB': 0.6}
+TRACK_WIDTHS = {'VDD': 1.0, 'VSS': 1.0, 'VB': 0.6, 'NTAIL': 8.0, 'NBL': 8.0}
+
+# the tails and bleeders take their gates on wide metal, since any wire resistance in one gate alone is
+# noise that the outputs do not cancel
+WIDE_GATES = ['xmta', 'xmtb', 'xmbp', 'xmbn']
 TRUNK_WIDTHS = {'VDD': 2.0, 'VSS': 2.0}
 
 
@@ -197,7 +201,7 @@ def guard_ring(block, inner):
 def bleeder_cell(layout, devices, mos, res, load):
     if load is None:
         return leg_part(layout, devices[mos], devices[res])
-    part = leg_part(layout, devices[mos], devices[res])
+    part = leg_part(layout, devices[mos], devices[res], wide_gate=mos in WIDE_GATES)
     resistor = res_part(layout, devices[load], turned=False, pins=False)
     ends = dict((net, area) for net, area in resistor.ends)
     drain_net = devices[mos]['nets'][0]
@@ -298,7 +302,9 @@ def plan_channel(pins, trunks):
     return {'spans': spans, 'levels': levels, 'height': max(y - 450, 0)}
 
 
-def draw_channel(block, plan, pins, trunks, bottom, segments):
+def draw_channel(block, plan, pins, trunks, bottom, segments, plates=None):
+    """plates: pins whose gate is covered by second-metal plates up into the track, with the plates' pieces."""
+    plates = plates or {}
     for net, (left, right) in plan['spans'].items():
         middle, width = plan['levels'][net]
         middle += bottom
@@ -309,13 +315,24 @@ def draw_channel(block, plan, pins, trunks, bottom, segments):
             joint = box(x - trunk_width // 2, segment.bottom, x + trunk_width // 2, segment.top)
             block.add('metal3', joint)
             block.vias('via3', joint)
-            levels.append(middle)
+            levels += [middle - max(600, width // 2 + 100), middle + max(600, width // 2 + 100)]
     for net, point in pins:
-        if net in plan['spans']:
-            middle = plan['levels'][net][0] + bottom
-            block.rect('metal2', point.x - 145, min(point.y, middle) - 145, point.x + 145, max(point.y, middle) + 145)
-            block.rect('metal3', point.x - 145, middle - 145, point.x + 145, middle + 145)
-            block.rect('via2', point.x - 95, middle - 95, point.x + 95, middle + 95)
+        if net not in plan['spans']:
+            continue
+        middle, width = plan['levels'][net]
+        middle += bottom
+        if (net, point.x, point.y) in plates:
+            for piece in plates[(net, point.x, point.y)]:
+                low, high = middle - width // 2, middle + width // 2
+                block.add('metal2', box(piece.left, min(piece.bottom, low), piece.right, max(piece.top, high)))
+                block.vias('via1', piece)
+                joint = box(piece.left, low, piece.right, high)
+                block.add('metal3', joint)
+                block.vias('via2', joint)
+            continue
+        block.rect('metal2', point.x - 145, min(point.y, middle) - 145, point.x + 145, max(point.y, middle) + 145)
+        block.rect('metal3', point.x - 145, middle - 145, point.x + 145, middle + 145)
+        block.rect('via2', point.x - 95, middle - 95, point.x + 95, middle + 95)
 
 
 def plan_trunks(channels, edge):
@@ -513,7 +530,7 @@ def build(netlist_path, out_path):
     def nmos_maker(item):
         if isinstance(item, tuple):
             use(*item)
-            return leg_part(layout, devices[item[0]], devices[item[1]])
+            return leg_part(layout, devices[item[0]], devices[item[1]], wide_gate=item[0] in WIDE_GATES)
         use(item)
         return make(layout, devices, item)
 
@@ -588,6 +605,33 @@ def build(netlist_path, out_path):
     array.draw(block, buses, ring_inner)
     guard_ring(block, ring_inner)
     segments = {}
+
+    # drain straps of the tails and bleeders to the array buses; the gate plates leave room for them
+    straps = {}
+    for name, part in list(tails.items()) + list(bleeders.items()):
+        drain = part.drain.transformed(part.trans())
+        net = devices[name]['nets'][0]
+        band = 'emitter' if name in tails else 'collector'
+        x = array.slot(drain.center().x, band)
+        if name in tails:
+            strap = box(x - STRAP // 2, drain.bottom, x + STRAP // 2, buses[net].top)
+        else:
+            strap = box(x - STRAP // 2, buses[net].bottom, x + STRAP // 2, drain.top)
+        if strap.left < drain.left or strap.right > drain.right:
+            raise ValueError(f'{name}: the {band} strap at {x} misses the drain bus {drain}')
+        straps[name] = strap
+    plates = {}
+    for part in nmos + pmos:
+        if part.name not in WIDE_GATES:
+            continue
+        gate = devices[part.name]['nets'][1]
+        bar = part.gate_strap.transformed(part.trans())
+        gap = straps[part.name].enlarged(600, 0)
+        pieces = [box(bar.left, bar.bottom, min(gap.left, bar.right), bar.top),
+                  box(max(gap.right, bar.left), bar.bottom, bar.right, bar.top)]
+        pieces = [piece for piece in pieces if piece.width() >= 1000]
+        points = [(net, point.x, point.y) for net, point in part.placed_pins() if net == gate]
+        plates.update({key: (pieces if index == 0 else []) for index, key in enumerate(points)})
     tap_points = [
         [],
         [(net, pya.Point(x, nmos_channel + plans[1]['height'] + 1000)) for net, x in nmos_taps],
@@ -596,21 +640,32 @@ def build(netlist_path, out_path):
     for index, (plan, parts, bottom) in enumerate(zip(plans, (resistors, nmos, pmos),
                                                       (resistor_channel, nmos_channel, pmos_channel))):
         pins = [pin for part in parts for pin in part.placed_pins()] + tap_points[index]
-        draw_channel(block, plan, pins, trunks, bottom, segments)
+        draw_channel(block, plan, pins, trunks, bottom, segments, plates)
     for net, group in trunks.items():
         for x, width, levels in group:
-            low, high = min(levels) - 600, max(levels) + 600
+            low, high = min(levels), max(levels)
             if net == 'VSS':
                 low = vss.bottom
             if net == 'VDD':
                 high = vdd.top
             block.rect('metal4', x - width // 2, low, x + width // 2, high)
 
-    # supply buses, the layers joined in short blocks of cuts
+    # supply buses, the layers joined in short blocks of cuts and in full under the tail and bleeder resistors,
+    # whose own share of the return path is noise that the outputs do not cancel
+    landings = []
+    for part in nmos + pmos:
+        if part.name in WIDE_GATES:
+            area = part.ground.transformed(part.trans())
+            bus = vss if part in nmos else vdd
+            landings.append(box(area.left, bus.bottom, area.right, bus.top))
     for bus in (vss, vdd):
         block.stack(bus, 'metal2', 'metal5', skip=('metal2', 'metal3', 'metal4'))
         for x in range(bus.left + 2000, bus.right - 4000, 20000):
-            block.stack(box(x, bus.bottom, x + 3000, bus.top), 'metal2', 'metal5')
+            area = box(x, bus.bottom, x + 3000, bus.top)
+            if not any(area.enlarged(1000, 0).touches(landing) for landing in landings):
+                block.stack(area, 'metal2', 'metal5')
+    for landing in landings:
+        block.stack(landing, 'metal2', 'metal5')
 
     # array buses
     for net in ('OUTP', 'OUTN', 'EA', 'EB'):
@@ -648,16 +703,10 @@ def build(netlist_path, out_path):
             block.via1(point.x, ring.top - RING_WIDTH // 2)
 
     # tails: drain up to the emitter bus, source resistor down to the vss bus
-    for name, part in tails.items():
-        trans = part.trans()
-        drain = part.drain.transformed(trans)
+    for name in tails:
         net = devices[name]['nets'][0]
-        x = array.slot(drain.center().x, 'emitter')
-        strap = box(x - STRAP // 2, drain.bottom, x + STRAP // 2, buses[net].top)
-        if strap.left < drain.left or strap.right > drain.right:
-            raise ValueError(f'{name}: the emitter strap at {x} misses the drain bus {drain}')
-        block.add('metal2', strap)
-        block.vias('via2', strap & buses[net])
+        block.add('metal2', straps[name])
+        block.vias('via2', straps[name] & buses[net])
 
     # the resistor ends drop to the vss bus on Metal4 below the row, clear of the resistor row's stubs
     for part in nmos:
@@ -669,16 +718,10 @@ def build(netlist_path, out_path):
             block.add('metal4', box(ground.left, vss.top - 1000, ground.right, step.top))
 
     # bleeders: drain down to the collector bus, resistors up to the vdd bus
-    for name, part in bleeders.items():
-        trans = part.trans()
-        drain = part.drain.transformed(trans)
+    for name in bleeders:
         net = devices[name]['nets'][0]
-        x = array.slot(drain.center().x, 'collector')
-        strap = box(x - STRAP // 2, buses[net].bottom, x + STRAP // 2, drain.top)
-        if strap.left < drain.left or strap.right > drain.right:
-            raise ValueError(f'{name}: the collector strap at {x} misses the drain bus {drain}')
-        block.add('metal2', strap)
-        block.vias('via2', strap & buses[net])
+        block.add('metal2', straps[name])
+        block.vias('via2', straps[name] & buses[net])
     for part in pmos:
         for attribute in ('ground', 'load_ground'):
             if hasattr(part, attribute):
