@@ -22,9 +22,11 @@ SWAP = {'a1': 'b1', 'b1': 'a1', 'a2': 'b2', 'b2': 'a2'}
 
 # spines of a column in the unit's frame (base to the left, collector to the right), and bus widths. Only the
 # base spine is stacked to the top: the collector and emitter spines carry microamperes and stay on one or two
-# layers, which keeps their coupling to the base small.
+# layers, which keeps their coupling to the base small. The base spine is narrowed on Metal3 and Metal4, the
+# emitter spine's layer and the one above it, to keep it further from the emitter spine.
 BASE_SPINE = (-3100, -1300)
 BASE_TOP = (-3900, 1100)
+BASE_NARROW = (-3100, -2000)
 COLLECTOR_SPINE = (1600, 2200)
 EMITTER_SPINE = (-500, 500)
 ARRAY_BUS = 6000
@@ -128,7 +130,14 @@ class Array:
                 continue
             nets = self.nets[key]
             spine = self.span(x, mirror, BASE_SPINE, self.bottom, self.top)
-            block.stack(spine, 'metal1', 'metal5')
+            narrow = self.span(x, mirror, BASE_NARROW, self.bottom, self.top)
+            for layer in ('metal1', 'metal2', 'metal5'):
+                block.add(layer, spine)
+            for layer in ('metal3', 'metal4'):
+                block.add(layer, narrow)
+            block.vias('via1', spine)
+            for via in ('via2', 'via3', 'via4'):
+                block.vias(via, narrow)
             block.add('topmetal1', self.span(x, mirror, BASE_TOP, self.bottom, self.top))
             block.vias('topvia1', spine.enlarged(320, 0))
             block.stack(self.span(x, mirror, COLLECTOR_SPINE, self.bottom, self.top), 'metal1', 'metal2')
@@ -146,20 +155,13 @@ class Array:
             block.add('metal2', self.span(x, mirror, EMITTER_SPINE, bus.bottom, -2950))
             block.vias('via2', self.span(x, mirror, EMITTER_SPINE, bus.bottom, bus.top))
 
-            # bases out on the upper metals: the lo side up, the rf side down
+            # bases out on TopMetal1 alone: the lo side up, the rf side down. Lower metal over the emitter and
+            # collector buses would couple the bases to them.
             bus = buses[nets['b']]
             if bus.bottom > self.top:
-                lower = self.span(x, mirror, BASE_SPINE, self.top - 1000, buses['band_top'])
-                cuts = self.span(x, mirror, BASE_SPINE, self.top + 800, buses['band_top'])
                 upper = self.span(x, mirror, BASE_TOP, self.top - 1000, bus.top)
             else:
-                lower = self.span(x, mirror, BASE_SPINE, buses['band_bottom'], self.bottom + 1000)
-                cuts = self.span(x, mirror, BASE_SPINE, buses['band_bottom'], self.bottom - 800)
                 upper = self.span(x, mirror, BASE_TOP, bus.bottom, self.bottom + 1000)
-            block.add('metal4', lower)
-            block.add('metal5', lower)
-            block.vias('via4', cuts)
-            block.vias('topvia1', cuts.enlarged(320, 0))
             block.add('topmetal1', upper)
             block.vias('topvia2', upper & bus)
 
