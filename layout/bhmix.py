@@ -25,7 +25,7 @@ SWAP = {'a1': 'b1', 'b1': 'a1', 'a2': 'b2', 'b2': 'a2'}
 # layers, which keeps their coupling to the base small. The base spine is narrowed on Metal3 and Metal4, the
 # emitter spine's layer and the one above it, to keep it further from the emitter spine.
 BASE_SPINE = (-3100, -1300)
-BASE_TOP = (-4200, -200)
+BASE_TOP = (-4400, -400)
 BASE_NARROW = (-3100, -2000)
 COLLECTOR_SPINE = (1600, 2200)
 EMITTER_SPINE = (-500, 500)

@@ -235,10 +235,11 @@ def npn_unit(layout, device, dummy=False):
         part.rect('metal2', -2800, emitter.bottom, emitter.left, emitter.top)
         part.vias('via1', box(-2800, emitter.bottom, -1600, emitter.top))
         return part
-    for area, cuts in ((box(-2800, base.bottom - 1340, base.right, emitter.bottom - 615), (-1000, base.right)),
-                       (box(collector.left, emitter.top + 630, 2800, collector.top + 1550), (collector.left, 1300))):
-        part.add('metal2', area)
-        part.vias('via1', box(cuts[0], area.bottom, cuts[1], area.top))
+    # the base plate stays on first metal and the collector plate's second metal stops short of the emitter
+    # spine above it
+    area = box(900, emitter.top + 630, 2800, collector.top + 1550)
+    part.add('metal2', area)
+    part.vias('via1', box(900, area.bottom, 1400, area.top))
     part.vias('via2', box(-500, emitter.bottom, 500, emitter.top))
     return part
 
