@@ -324,7 +324,17 @@ def draw_channel(block, plan, pins, trunks, bottom, segments, plates=None):
         middle, width = plan['levels'][net]
         middle += bottom
         if (net, point.x, point.y) in plates:
-            for piece in plates[(net, point.x, point.y)]:
+            # the plates leave room for the risers of other nets, such as the taps up to the rf buses
+            pieces = plates[(net, point.x, point.y)]
+            for other_net, other in pins:
+                if other_net == net:
+                    continue
+                gap = box(other.x - 1000, bottom, other.x + 1000, bottom + 1)
+                pieces = [area for piece in pieces
+                          for area in (box(piece.left, piece.bottom, min(piece.right, gap.left), piece.top),
+                                       box(max(piece.left, gap.right), piece.bottom, piece.right, piece.top))
+                          if area.width() >= 1000 and area.right <= piece.right and area.left >= piece.left]
+            for piece in pieces:
                 low, high = middle - width // 2, middle + width // 2
                 block.add('metal2', box(piece.left, min(piece.bottom, low), piece.right, max(piece.top, high)))
                 block.vias('via1', piece)
@@ -662,10 +672,11 @@ def build(netlist_path, out_path):
             landings.append(box(area.left, bus.bottom, area.right, bus.top))
     for bus in (vss, vdd):
         block.stack(bus, 'metal2', 'metal5', skip=('metal2', 'metal3', 'metal4'))
-        for x in range(bus.left + 2000, bus.right - 4000, 20000):
-            area = box(x, bus.bottom, x + 3000, bus.top)
-            if not any(area.enlarged(1000, 0).touches(landing) for landing in landings):
-                block.stack(area, 'metal2', 'metal5')
+        for centre in range(10000, bus.right - 4000, 20000):
+            for area in (box(centre - 1500, bus.bottom, centre + 1500, bus.top),
+                         box(-centre - 1500, bus.bottom, -centre + 1500, bus.top)):
+                if not any(area.enlarged(1000, 0).touches(landing) for landing in landings):
+                    block.stack(area, 'metal2', 'metal5')
     for landing in landings:
         block.stack(landing, 'metal2', 'metal5')
 
