@@ -26,14 +26,14 @@ RFP and RFN must be driven through a low-resistance winding between them (a balu
 | tails | sg13_lv_nmos with an rppd source resistor, one for each pair | tail current IQ |
 | LO coupling | two cap_cmim units from LO to each of LOA and LOB, and rppd RT from LOA and LOB to VB | keep the LO source off the base bias |
 | RF bias | 2 kΩ rppd from RFP and RFN to VB | common mode of the RF bases |
-| reference | subthreshold beta multiplier with a cascoded output device and a start-up branch | reference current close to n VT ln 8 / R |
-| mirrors | PMOS mirrors from the reference into the tail reference, the cascode bias, the VB target and the VB amplifier | every current in proportion to the reference |
+| reference | two npn13G2 (one and eight emitters) under a PMOS mirror, the larger with an rppd emitter resistor, and a start-up branch | reference current close to VT ln 8 / R |
+| mirrors | PMOS mirrors from the reference into the tail reference, the VB target and the VB amplifier | every current in proportion to the reference |
 | tail reference | one 10 µm NMOS finger with one unit of the tail degeneration, at 11 times the reference current | sets NTAIL; each tail is 32 such units in width |
 | tail units | NMOS on NTAIL with one degeneration unit: the replica tail, the bleeder reference sink and the VB sink | one unit of tail current (IQ / 32) each |
 | bleeder reference | PMOS diode with one unit of the bleeder's source resistor, fed by one tail unit | each bleeder is 22 such units, so it carries 22/32 of IQ at every corner |
 | VB generator | one replica unit on a replica tail, an error amplifier, a PMOS pass device, a one-unit sink and 25 pF of MIM decoupling | VB = VBE + a target emitter voltage |
 
-The reference current is set by an rppd resistor, and every load, degeneration and target resistor is rppd too, so IQ RL and the target emitter voltage do not move with the resistor corner. The reference device is cascoded because its drain otherwise follows VDD, and at a ΔVGS of about 70 mV even its small drain-induced barrier lowering moved the current by 7% over the supply range.
+The reference current is set by an rppd resistor, and every load, degeneration and target resistor is rppd too, so IQ RL and the target emitter voltage do not move with the resistor corner. The reference is a ΔVBE cell. xqn1, with one emitter, is diode-connected on the output of the PMOS mirror, and xqn2, with eight emitters, carries the mirror's input current through xrref, so the current is nf VT ln 8 / R (nf = 1.018 in the kit's model) and does not move with the MOS corner. The subthreshold MOS beta multiplier that it replaced moved by −6% at ss and +5% at ff at a fixed supply. The remaining spread is the rppd corner (±10%), the tails' low drain-source voltage at 1.08 V, which leaves them 4% short of the reference unit, and the PMOS mirrors over the supply range (about ±1.2%). The cell's ΔVBE is only 55 mV, so every millivolt dropped between xqn2's emitter, xrref and xqn1's emitter moves the current by 1.8%. The extracted NS2 wire (47 Ω) and the VSS rise at xrref take about 1.5%, and xrref is sized on the extracted netlist.
 
 The start-up branch senses NTAIL. A small NMOS on NTAIL holds the start-up gate low whenever the tail reference carries current, and a weak long PMOS pulls it up otherwise, which turns on the device that pulls PB down. An earlier version sensed NB1 with a device as wide as the reference's. In a layout with 40 µm fingers its leakage held the start-up gate at 0.32 V at fast_highres, where the operating point settled at 0.73 mA instead of 3 mA.
 
@@ -72,7 +72,7 @@ Every figure of the block is taken on the netlist that Magic extracts in signoff
 | supply current | average of the VDD current over the window |
 | start-up | VDD ramped from 0 V with every node discharged (`uic`), in 20 ns and in 2 µs, with the LO off; supply current and VB after the ramp are compared with the dc solution |
 
-The start-up bench passes at every corner. It does not prove that the start-up branch is needed: a probe with the start-up device's gate tied to VSS also started at the typical corner, from the discharged state and from a state with PB held at VDD and NB1 at 0 V by `.ic`, so the zero-current state of this reference was not reached in the kit's models.
+The start-up bench passes at every corner. The start-up branch is needed by the ΔVBE reference: in a probe with the start-up device's gate tied to VSS, the block stayed off (79 nA) after a 20 ns ramp at the typical corner. Only that corner was probed. The MOS reference that came before it started without the branch in the same probe.
 
 ## Layout
 
@@ -84,7 +84,7 @@ The floorplan is mirror-symmetric about the vertical axis of the pair array, wit
 |---|---|
 | pair array | 4 rows of 34 columns, one transistor in each column, a dummy column at each end; the left half from the axis outwards is A1 B1 A2 B2 B2 A2 B1 A1 A2 B2 A1 B1 B1 A1 B2 A2 and the right half is its mirror with A and B swapped, so every transistor has its centroid on the axis and the same second moment |
 | column wiring | base spine on Metal1 to Metal5 with a 5 µm TopMetal1 strap, collector spine on Metal1 and Metal2, emitter spine on Metal3; LO bases up to TopMetal2 buses above the array, RF bases down to TopMetal2 buses below it |
-| tails, unit legs | NMOS row: xmta, xmbs, xmtr (on the axis), xmvs, xmtb, each MOS above its source resistor; xmtrep and xmn2 with xrref in the flanks |
+| tails, unit legs | NMOS row: xmta, xmbs, xmtr (on the axis), xmvs, xmtb, each MOS above its source resistor; xmtrep in a flank, xqn2 next to the axis with xrref beside it and xqn1 in the left flank |
 | bleeders | PMOS row: xmbp with xrbp and the load xrlp, xmblr with xrbr on the axis, xmbn with xrbn and xrln mirrored |
 | LO coupling | xca_0, xca_1, xrta and xcvb_0, xcvb_1 at the left edge; xcb_0, xcb_1, xrtb and xcvb_2, xcvb_3 mirrored at the right edge |
 | bias | the remaining NMOS and PMOS devices in the row flanks, joined by Metal3 channel tracks and Metal4 trunks at the block edges |
@@ -95,7 +95,7 @@ The wiring budgets and how each is met:
 |---|---|---|
 | tail and bleeder source to its resistor (DA, DB, SBP, SBN) | under 2 Ω | source fingers strapped on a Metal2 bus that covers the resistor's contact bar, three cuts on every finger and a row of cuts along the bar |
 | unit legs (DR, DBS, DREP, DVS, SBR) | under 2 Ω | the single source finger widened on Metal1 and run straight into the resistor's bar |
-| xmn2 to xrref (NS2) | under 2 Ω | source bus on Metal2 and Metal3 to the resistor's end |
+| xqn2 to xrref (NS2) | no budget | 47 Ω in the extraction of commit 6977dc8, about 0.2 mV of the 55 mV ΔVBE; xrref is sized on the extracted netlist |
 | RT to VB and its decoupling | under 2 Ω | both RT ends stacked from Metal1 to TopMetal1 over 13 µm; the VB end joins the decoupling's top plates on TopMetal1 |
 | RT or RF pin to the farthest base | under 2 Ω | 14 µm TopMetal2 buses, TopVia2 arrays into 5 µm TopMetal1 column straps, cuts on every layer along each base spine |
 | trim DAC to RT | Kelvin connection | the RT end pads leave Metal2 to Metal4 free at their outer ends for separate force and sense lines |
