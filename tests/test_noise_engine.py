@@ -443,7 +443,7 @@ def test_bench_levels_reject_missing_and_garbled_values(tmp_path, text, message)
 
 
 def test_bench_levels_read_the_sizes_file():
-    assert noise_engine.bench_levels() == (0.751, 0.002)
+    assert noise_engine.bench_levels() == (0.70, 0.002)
 
 
 def test_spread_deals_the_items_in_turn_and_keeps_their_order():
