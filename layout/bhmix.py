@@ -6,8 +6,8 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from parts import (Block, Part, box, cap_part, leg_part, mos_part, npn_part,  # noqa: E402
-                   npn_unit, read_netlist, res_part)
+from parts import (Block, Part, box, cap_part, leg_part, mos_part, npn_part, npn_unit,  # noqa: E402
+                   read_netlist, res_part)
 
 PROBED_NETS = ['VB', 'LOA', 'LOB', 'EA', 'EB', 'DA', 'DB', 'SBP', 'SBN', 'NTAIL', 'NBL', 'PB', 'NB1', 'ER', 'VTG',
                'NAMP', 'PG']
@@ -22,11 +22,9 @@ SWAP = {'a1': 'b1', 'b1': 'a1', 'a2': 'b2', 'b2': 'a2'}
 
 # spines of a column in the unit's frame (base to the left, collector to the right), and bus widths. Only the
 # base spine is stacked to the top: the collector and emitter spines carry microamperes and stay on one or two
-# layers, which keeps their coupling to the base small. The base spine is narrowed on Metal3 and Metal4, the
-# emitter spine's layer and the one above it, to keep it further from the emitter spine.
+# layers, which keeps their coupling to the base small.
 BASE_SPINE = (-3100, -1300)
-BASE_TOP = (-4400, -400)
-BASE_NARROW = (-3100, -2000)
+BASE_TOP = (-3900, 1100)
 COLLECTOR_SPINE = (1600, 2200)
 EMITTER_SPINE = (-500, 500)
 ARRAY_BUS = 6000
@@ -48,11 +46,7 @@ RESISTORS = ['xrtg']
 
 SUPPLIES = ['VSS', 'VDD']
 MIRRORED = [('LOA', 'LOB'), ('EA', 'EB'), ('OUTP', 'OUTN'), ('RFP', 'RFN'), ('DA', 'DB'), ('SBP', 'SBN')]
-TRACK_WIDTHS = {'VDD': 1.0, 'VSS': 1.0, 'VB': 0.6, 'NTAIL': 8.0, 'NBL': 8.0}
-
-# the tails and bleeders take their gates on wide metal, since any wire resistance in one gate alone is
-# noise that the outputs do not cancel
-WIDE_GATES = ['xmta', 'xmtb', 'xmbp', 'xmbn']
+TRACK_WIDTHS = {'VDD': 1.0, 'VSS': 1.0, 'VB': 0.6}
 TRUNK_WIDTHS = {'VDD': 2.0, 'VSS': 2.0}
 
 
@@ -130,14 +124,7 @@ class Array:
                 continue
             nets = self.nets[key]
             spine = self.span(x, mirror, BASE_SPINE, self.bottom, self.top)
-            narrow = self.span(x, mirror, BASE_NARROW, self.bottom, self.top)
-            for layer in ('metal1', 'metal2', 'metal5'):
-                block.add(layer, spine)
-            for layer in ('metal3', 'metal4'):
-                block.add(layer, narrow)
-            block.vias('via1', spine)
-            for via in ('via2', 'via3', 'via4'):
-                block.vias(via, narrow)
+            block.stack(spine, 'metal1', 'metal5')
             block.add('topmetal1', self.span(x, mirror, BASE_TOP, self.bottom, self.top))
             block.vias('topvia1', spine.enlarged(320, 0))
             block.stack(self.span(x, mirror, COLLECTOR_SPINE, self.bottom, self.top), 'metal1', 'metal2')
@@ -155,13 +142,20 @@ class Array:
             block.add('metal2', self.span(x, mirror, EMITTER_SPINE, bus.bottom, -2950))
             block.vias('via2', self.span(x, mirror, EMITTER_SPINE, bus.bottom, bus.top))
 
-            # bases out on TopMetal1 alone: the lo side up, the rf side down. Lower metal over the emitter and
-            # collector buses would couple the bases to them.
+            # bases out on the upper metals: the lo side up, the rf side down
             bus = buses[nets['b']]
             if bus.bottom > self.top:
+                lower = self.span(x, mirror, BASE_SPINE, self.top - 1000, buses['band_top'])
+                cuts = self.span(x, mirror, BASE_SPINE, self.top + 800, buses['band_top'])
                 upper = self.span(x, mirror, BASE_TOP, self.top - 1000, bus.top)
             else:
+                lower = self.span(x, mirror, BASE_SPINE, buses['band_bottom'], self.bottom + 1000)
+                cuts = self.span(x, mirror, BASE_SPINE, buses['band_bottom'], self.bottom - 800)
                 upper = self.span(x, mirror, BASE_TOP, bus.bottom, self.bottom + 1000)
+            block.add('metal4', lower)
+            block.add('metal5', lower)
+            block.vias('via4', cuts)
+            block.vias('topvia1', cuts.enlarged(320, 0))
             block.add('topmetal1', upper)
             block.vias('topvia2', upper & bus)
 
@@ -203,7 +197,7 @@ def guard_ring(block, inner):
 def bleeder_cell(layout, devices, mos, res, load):
     if load is None:
         return leg_part(layout, devices[mos], devices[res])
-    part = leg_part(layout, devices[mos], devices[res], wide_gate=mos in WIDE_GATES)
+    part = leg_part(layout, devices[mos], devices[res])
     resistor = res_part(layout, devices[load], turned=False, pins=False)
     ends = dict((net, area) for net, area in resistor.ends)
     drain_net = devices[mos]['nets'][0]
@@ -304,9 +298,7 @@ def plan_channel(pins, trunks):
     return {'spans': spans, 'levels': levels, 'height': max(y - 450, 0)}
 
 
-def draw_channel(block, plan, pins, trunks, bottom, segments, plates=None):
-    """plates: pins whose gate is covered by second-metal plates up into the track, with the plates' pieces."""
-    plates = plates or {}
+def draw_channel(block, plan, pins, trunks, bottom, segments):
     for net, (left, right) in plan['spans'].items():
         middle, width = plan['levels'][net]
         middle += bottom
@@ -317,34 +309,13 @@ def draw_channel(block, plan, pins, trunks, bottom, segments, plates=None):
             joint = box(x - trunk_width // 2, segment.bottom, x + trunk_width // 2, segment.top)
             block.add('metal3', joint)
             block.vias('via3', joint)
-            levels += [middle - max(600, width // 2 + 100), middle + max(600, width // 2 + 100)]
+            levels.append(middle)
     for net, point in pins:
-        if net not in plan['spans']:
-            continue
-        middle, width = plan['levels'][net]
-        middle += bottom
-        if (net, point.x, point.y) in plates:
-            # the plates leave room for the risers of other nets, such as the taps up to the rf buses
-            pieces = plates[(net, point.x, point.y)]
-            for other_net, other in pins:
-                if other_net == net:
-                    continue
-                gap = box(other.x - 1000, bottom, other.x + 1000, bottom + 1)
-                pieces = [area for piece in pieces
-                          for area in (box(piece.left, piece.bottom, min(piece.right, gap.left), piece.top),
-                                       box(max(piece.left, gap.right), piece.bottom, piece.right, piece.top))
-                          if area.width() >= 1000 and area.right <= piece.right and area.left >= piece.left]
-            for piece in pieces:
-                low, high = middle - width // 2, middle + width // 2
-                block.add('metal2', box(piece.left, min(piece.bottom, low), piece.right, max(piece.top, high)))
-                block.vias('via1', piece)
-                joint = box(piece.left, low, piece.right, high)
-                block.add('metal3', joint)
-                block.vias('via2', joint)
-            continue
-        block.rect('metal2', point.x - 145, min(point.y, middle) - 145, point.x + 145, max(point.y, middle) + 145)
-        block.rect('metal3', point.x - 145, middle - 145, point.x + 145, middle + 145)
-        block.rect('via2', point.x - 95, middle - 95, point.x + 95, middle + 95)
+        if net in plan['spans']:
+            middle = plan['levels'][net][0] + bottom
+            block.rect('metal2', point.x - 145, min(point.y, middle) - 145, point.x + 145, max(point.y, middle) + 145)
+            block.rect('metal3', point.x - 145, middle - 145, point.x + 145, middle + 145)
+            block.rect('via2', point.x - 95, middle - 95, point.x + 95, middle + 95)
 
 
 def plan_trunks(channels, edge):
@@ -542,7 +513,7 @@ def build(netlist_path, out_path):
     def nmos_maker(item):
         if isinstance(item, tuple):
             use(*item)
-            return leg_part(layout, devices[item[0]], devices[item[1]], wide_gate=item[0] in WIDE_GATES)
+            return leg_part(layout, devices[item[0]], devices[item[1]])
         use(item)
         return make(layout, devices, item)
 
@@ -617,33 +588,6 @@ def build(netlist_path, out_path):
     array.draw(block, buses, ring_inner)
     guard_ring(block, ring_inner)
     segments = {}
-
-    # drain straps of the tails and bleeders to the array buses; the gate plates leave room for them
-    straps = {}
-    for name, part in list(tails.items()) + list(bleeders.items()):
-        drain = part.drain.transformed(part.trans())
-        net = devices[name]['nets'][0]
-        band = 'emitter' if name in tails else 'collector'
-        x = array.slot(drain.center().x, band)
-        if name in tails:
-            strap = box(x - STRAP // 2, drain.bottom, x + STRAP // 2, buses[net].top)
-        else:
-            strap = box(x - STRAP // 2, buses[net].bottom, x + STRAP // 2, drain.top)
-        if strap.left < drain.left or strap.right > drain.right:
-            raise ValueError(f'{name}: the {band} strap at {x} misses the drain bus {drain}')
-        straps[name] = strap
-    plates = {}
-    for part in nmos + pmos:
-        if part.name not in WIDE_GATES:
-            continue
-        gate = devices[part.name]['nets'][1]
-        bar = part.gate_strap.transformed(part.trans())
-        gap = straps[part.name].enlarged(600, 0)
-        pieces = [box(bar.left, bar.bottom, min(gap.left, bar.right), bar.top),
-                  box(max(gap.right, bar.left), bar.bottom, bar.right, bar.top)]
-        pieces = [piece for piece in pieces if piece.width() >= 1000]
-        points = [(net, point.x, point.y) for net, point in part.placed_pins() if net == gate]
-        plates.update({key: (pieces if index == 0 else []) for index, key in enumerate(points)})
     tap_points = [
         [],
         [(net, pya.Point(x, nmos_channel + plans[1]['height'] + 1000)) for net, x in nmos_taps],
@@ -652,33 +596,21 @@ def build(netlist_path, out_path):
     for index, (plan, parts, bottom) in enumerate(zip(plans, (resistors, nmos, pmos),
                                                       (resistor_channel, nmos_channel, pmos_channel))):
         pins = [pin for part in parts for pin in part.placed_pins()] + tap_points[index]
-        draw_channel(block, plan, pins, trunks, bottom, segments, plates)
+        draw_channel(block, plan, pins, trunks, bottom, segments)
     for net, group in trunks.items():
         for x, width, levels in group:
-            low, high = min(levels), max(levels)
+            low, high = min(levels) - 600, max(levels) + 600
             if net == 'VSS':
                 low = vss.bottom
             if net == 'VDD':
                 high = vdd.top
             block.rect('metal4', x - width // 2, low, x + width // 2, high)
 
-    # supply buses, the layers joined in short blocks of cuts and in full under the tail and bleeder resistors,
-    # whose own share of the return path is noise that the outputs do not cancel
-    landings = []
-    for part in nmos + pmos:
-        if part.name in WIDE_GATES:
-            area = part.ground.transformed(part.trans())
-            bus = vss if part in nmos else vdd
-            landings.append(box(area.left, bus.bottom, area.right, bus.top))
+    # supply buses, the layers joined in short blocks of cuts
     for bus in (vss, vdd):
         block.stack(bus, 'metal2', 'metal5', skip=('metal2', 'metal3', 'metal4'))
-        for centre in range(10000, bus.right - 4000, 20000):
-            for area in (box(centre - 1500, bus.bottom, centre + 1500, bus.top),
-                         box(-centre - 1500, bus.bottom, -centre + 1500, bus.top)):
-                if not any(area.enlarged(1000, 0).touches(landing) for landing in landings):
-                    block.stack(area, 'metal2', 'metal5')
-    for landing in landings:
-        block.stack(landing, 'metal2', 'metal5')
+        for x in range(bus.left + 2000, bus.right - 4000, 20000):
+            block.stack(box(x, bus.bottom, x + 3000, bus.top), 'metal2', 'metal5')
 
     # array buses
     for net in ('OUTP', 'OUTN', 'EA', 'EB'):
@@ -716,10 +648,16 @@ def build(netlist_path, out_path):
             block.via1(point.x, ring.top - RING_WIDTH // 2)
 
     # tails: drain up to the emitter bus, source resistor down to the vss bus
-    for name in tails:
+    for name, part in tails.items():
+        trans = part.trans()
+        drain = part.drain.transformed(trans)
         net = devices[name]['nets'][0]
-        block.add('metal2', straps[name])
-        block.vias('via2', straps[name] & buses[net])
+        x = array.slot(drain.center().x, 'emitter')
+        strap = box(x - STRAP // 2, drain.bottom, x + STRAP // 2, buses[net].top)
+        if strap.left < drain.left or strap.right > drain.right:
+            raise ValueError(f'{name}: the emitter strap at {x} misses the drain bus {drain}')
+        block.add('metal2', strap)
+        block.vias('via2', strap & buses[net])
 
     # the resistor ends drop to the vss bus on Metal4 below the row, clear of the resistor row's stubs
     for part in nmos:
@@ -731,10 +669,16 @@ def build(netlist_path, out_path):
             block.add('metal4', box(ground.left, vss.top - 1000, ground.right, step.top))
 
     # bleeders: drain down to the collector bus, resistors up to the vdd bus
-    for name in bleeders:
+    for name, part in bleeders.items():
+        trans = part.trans()
+        drain = part.drain.transformed(trans)
         net = devices[name]['nets'][0]
-        block.add('metal2', straps[name])
-        block.vias('via2', straps[name] & buses[net])
+        x = array.slot(drain.center().x, 'collector')
+        strap = box(x - STRAP // 2, buses[net].bottom, x + STRAP // 2, drain.top)
+        if strap.left < drain.left or strap.right > drain.right:
+            raise ValueError(f'{name}: the collector strap at {x} misses the drain bus {drain}')
+        block.add('metal2', strap)
+        block.vias('via2', strap & buses[net])
     for part in pmos:
         for attribute in ('ground', 'load_ground'):
             if hasattr(part, attribute):

@@ -12,7 +12,6 @@ METALS = ['metal1', 'metal2', 'metal3', 'metal4', 'metal5', 'topmetal1', 'topmet
 VIAS = {'metal1': 'via1', 'metal2': 'via2', 'metal3': 'via3', 'metal4': 'via4', 'metal5': 'topvia1',
         'topmetal1': 'topvia2'}
 PIN, TEXT = 2, 25
-GATE_RISER = 1000
 
 # cut size, pitches across and along, and the metal margin around an array. Arrays of more than three rows
 # and columns need the wider spacing in one direction only (V1.b1, Vn.b1); the narrow one lets Magic merge
@@ -235,11 +234,10 @@ def npn_unit(layout, device, dummy=False):
         part.rect('metal2', -2800, emitter.bottom, emitter.left, emitter.top)
         part.vias('via1', box(-2800, emitter.bottom, -1600, emitter.top))
         return part
-    # the base plate stays on first metal and the collector plate's second metal stops short of the emitter
-    # spine above it
-    area = box(900, emitter.top + 630, 2800, collector.top + 1550)
-    part.add('metal2', area)
-    part.vias('via1', box(900, area.bottom, 1400, area.top))
+    for area, cuts in ((box(-2800, base.bottom - 1340, base.right, emitter.bottom - 315), (-1000, base.right)),
+                       (box(collector.left, emitter.top + 330, 2800, collector.top + 1550), (collector.left, 1300))):
+        part.add('metal2', area)
+        part.vias('via1', box(cuts[0], area.bottom, cuts[1], area.top))
     part.vias('via2', box(-500, emitter.bottom, 500, emitter.top))
     return part
 
@@ -252,7 +250,7 @@ def tap(layout, part, kind, x, height, net):
     part.pin(net, column, y)
 
 
-def mos_part(layout, device, leg=False, wide_gate=False):
+def mos_part(layout, device, leg=False):
     """A MOS with its gate bar on top. As a leg, the drain fingers are strapped on the top bus and the
     source fingers on the bottom bus (a single finger keeps its source on widened first metal)."""
     params = device['params']
@@ -296,26 +294,15 @@ def mos_part(layout, device, leg=False, wide_gate=False):
         else:
             part.add('metal2', part.buses['source'])
 
-    # gate fingers joined by a poly bar above the channel; a wide gate has two rows of contacts on a taller
-    # bar and a 2 um first-metal strap, which the top level covers with second metal
+    # gate fingers joined by a poly bar above the channel
     column = active.right + 750
     bar = finger + 380
-    rows = [bar, bar + 340] if wide_gate else [bar]
-    part.rect('gatpoly', gates[0].left - 100, finger + 180, column + 250, rows[-1] + 200)
+    part.rect('gatpoly', gates[0].left - 100, finger + 180, column + 250, finger + 580)
     for x in [area.center().x for area in gates] + [column]:
-        for y in rows:
-            part.rect('cont', x - 80, y - 80, x + 80, y + 80)
-    part.gate_strap = None
-    if wide_gate:
-        start = gates[0].center().x - 130
-        part.gate_strap = box(start, bar - 145, column + GATE_RISER // 2, bar + 1855)
-        part.add('metal1', part.gate_strap)
-        for x in (part.gate_strap.left, part.gate_strap.right):
-            part.pin(gate, x, part.gate_strap.center().y)
-    else:
-        part.rect('metal1', gates[0].center().x - 130, bar - 145, column + 145, bar + 145)
-        part.via1(column, bar)
-        part.pin(gate, column, bar)
+        part.rect('cont', x - 80, bar - 80, x + 80, bar + 80)
+    part.rect('metal1', gates[0].center().x - 130, bar - 145, column + 145, bar + 145)
+    part.via1(column, bar)
+    part.pin(gate, column, bar)
 
     # body ties within the latch-up distance of every finger; a single-finger leg keeps its left side for the source
     kind_of_tap, net = ('ptap1', 'VSS') if kind == 'nmos' else ('ntap1', 'VDD')
@@ -371,10 +358,10 @@ def bar_pad(part, area, outward, depth=1000):
     return pad
 
 
-def leg_part(layout, mos, res, name=None, wide_gate=False):
+def leg_part(layout, mos, res, name=None):
     """A MOS above its source resistor, drawn as an NMOS leg (drain on top); the PMOS rows flip it."""
     part = Part(name or mos['name'])
-    transistor = mos_part(layout, mos, leg=True, wide_gate=wide_gate)
+    transistor = mos_part(layout, mos, leg=True)
     part.merge(transistor, pya.Trans())
     source = mos['nets'][2]
     turned = micron(res['params']['l']) > 20
@@ -420,7 +407,6 @@ def leg_part(layout, mos, res, name=None, wide_gate=False):
         strap = box(min(pad.left, bus.left), pad.bottom, max(pad.right, bus.right), bus.top)
         part.add('metal2', strap)
     part.strap = strap
-    part.gate_strap = transistor.gate_strap
     part.ground = bar_pad(part, far, 'right' if turned else 'down', depth=1500 if turned else 700)
     part.ground_net = far_net
     part.drain = transistor.buses['drain']
