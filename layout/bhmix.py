@@ -349,6 +349,18 @@ def plan_trunks(channels, edge):
 
 # side clusters: lo coupling, rt and the local vb decoupling
 
+
+def stack_caps(caps, right, top):
+    """places the MIM units in a column below top with their right edges at right; returns the plates' box"""
+    for cap in caps:
+        area = cap.bbox()
+        cap.x, cap.y = right - area.right, top - cap.plate.top
+        top = cap.y + area.bottom - 1200 - (area.top - cap.plate.top)
+    column = pya.Box()
+    for cap in caps:
+        column += cap.plate.transformed(pya.Trans(cap.x, cap.y))
+    return column
+
 class Cluster:
     """The lo coupling of one pair at the array's edge, drawn for the left side and mirrored for the right."""
 
@@ -361,16 +373,7 @@ class Cluster:
     def place(self, inner, lo_bottom, vb_top, bus):
         """inner: x of the column's inner M5 edge on the left side; lo_bottom: bottom of the lo bus."""
         self.shapes = Part('cluster')
-        top = lo_bottom - 1000
-        right = inner
-        for cap in self.caps:
-            area = cap.bbox()
-            cap.x, cap.y = right - area.right, top - cap.plate.top
-            top = cap.y + area.bottom - 1200 - (area.top - cap.plate.top)
-        column = pya.Box()
-        for cap in self.caps:
-            column += cap.plate.transformed(pya.Trans(cap.x, cap.y))
-        self.column = column
+        column = self.column = stack_caps(self.caps, inner, lo_bottom - 1000)
         shapes = self.shapes
 
         # top plates joined and tied to the lo base bus, bottom plates out to the lo bus
@@ -406,16 +409,7 @@ class Cluster:
         self.rt_pads = (lo_pad, vb_pad)
 
         # decoupling column at the vb end of rt, its top plate up into the vb bus
-        top = vb_top - 1000
-        right = vb_pad.left - 1500
-        for cap in self.decaps:
-            area = cap.bbox()
-            cap.x, cap.y = right - area.right, top - cap.plate.top
-            top = cap.y + area.bottom - 1200 - (area.top - cap.plate.top)
-        decaps = pya.Box()
-        for cap in self.decaps:
-            decaps += cap.plate.transformed(pya.Trans(cap.x, cap.y))
-        self.decap_column = decaps
+        decaps = self.decap_column = stack_caps(self.decaps, vb_pad.left - 1500, vb_top - 1000)
         shapes.add('topmetal1', box(decaps.left + 1000, decaps.bottom + 1000, decaps.right - 1000, vb_top))
         shapes.add('topmetal1', box(decaps.right - 3000, vb_pad.bottom, vb_pad.left, vb_pad.top))
         self.ground = box(decaps.center().x - 10000, decaps.bottom - 600, decaps.center().x + 10000, decaps.top)
