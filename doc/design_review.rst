@@ -136,10 +136,10 @@ The block as it first landed (commit eeca050, every row met with capacitance-onl
    * - 15
      - At slow and slow_lowres the tail drain-source voltage falls to 0.12 V against a saturation voltage near 0.14 V, so the tails are in triode at the LO peaks. The emitter headroom row passes because it includes the degeneration drop.
      - open
-     - The conversion bench prints ``tail_vds_min`` for both tails. After resistance extraction it reads 0.109 V at slow and 0.106 V at slow_lowres, so the case stands. The row on the tail's saturation margin and the bias change that meets it come with the redesign for noise margin, because a project row is entered only once it passes.
+     - The conversion bench prints ``tail_vds_min`` for both tails. After resistance extraction it reads 0.109 V at slow and 0.106 V at slow_lowres, and 0.108 V and 0.104 V after the redesign for noise margin (commit a8498be), so the case stands. The row on the tail's saturation margin is not entered, because a project row is entered only once it passes.
    * - 16
      - The noise bench referred the output noise to the frozen-LO gain, 0.57 to 0.94 dB above the transient conversion gain, so DSB NF read 13.98 dB at slow where the true figure was about 14.88 dB, and the trnoise check did not inject the source.
      - fixed
-     - The noise bench refers the source's signal sidebands to the conversion of its own transient with the real LO and prints ``signal_gain_db`` beside ``static_gain_db``. A closed-form test with a 1 dB input pole at 2.41 GHz fails with the old denominator, ``make crosscheck`` compares the gain used with the conversion bench at five corners within 0.2 dB, and the trnoise check injects the RF source (``doc/noise_check_slow.md``). With the layout of this review extracted with resistance, nf_dsb reads 13.86 to 15.60 dB and stays open in ``signoff/pending``.
+     - The noise bench refers the source's signal sidebands to the conversion of its own transient with the real LO and prints ``signal_gain_db`` beside ``static_gain_db``. A closed-form test with a 1 dB input pole at 2.41 GHz fails with the old denominator, ``make crosscheck`` compares the gain used with the conversion bench at five corners within 0.2 dB, and the trnoise check injects the RF source (``doc/noise_check_slow.md``). With the layout of this review extracted with resistance, nf_dsb read 13.86 to 15.60 dB, and after the redesign 13.47 to 14.83 dB (commit a8498be). It stays open in ``signoff/pending``.
 
 A trim DAC tapped at the RT pins of the first layout would have seen 55 to 60 Ω of wire beside 25 Ω of RT. The RT end pads of the redrawn layout leave Metal2 to Metal4 free at their outer ends for separate force and sense lines, and the DAC itself is not built yet (pending ``block:trim_dac``).

@@ -6,7 +6,7 @@ Every bench is an ngspice deck rendered from a template in `irismixsizer/templat
 
 | Item | Definition |
 |---|---|
-| LO | 1.2 GHz from 50 Ω, with a 50 Ω termination to VSS at the pin; nominal open-circuit amplitude `bench.lo_amplitude_v` of the sizes file (0.65 V peak, about +0.2 dBm available) |
+| LO | 1.2 GHz from 50 Ω, with a 50 Ω termination to VSS at the pin; nominal open-circuit amplitude `bench.lo_amplitude_v` of the sizes file (0.70 V peak, about +0.9 dBm available) |
 | RF | 50 Ω through a balun of coupled inductors (10 nH, k = 0.999), so the pins see about 50 Ω at RF and a few ohms at baseband |
 | baseband load | 1 pF from each output to VSS and 20 kΩ across the outputs |
 | input level | differential peak voltage of one tone at RFP−RFN, as power into a fictitious 50 Ω (P = Vp² / 100 Ω) |

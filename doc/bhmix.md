@@ -45,17 +45,17 @@ VB must also be a low impedance at the LO frequency, because the LO current of b
 
 ## Operating point
 
-From `signoff run signoff/bhmix.toml` at commit 7c6f40a, on the netlists that Magic extracted with resistance and capacitance, with the LO on at 0.65 V peak open-circuit from 50 Ω (about +0.2 dBm available). Levels are averages over the conversion bench's window (doc/benches.md), and NF is the noise bench's DSB figure (doc/noise.md). Each `signoff run` writes the figures it judged to `spec/table.md`.
+From `signoff run signoff/bhmix.toml` at commit a8498be, on the netlists that Magic extracted with resistance and capacitance, with the LO on at 0.70 V peak open-circuit from 50 Ω (about +0.9 dBm available). Levels are averages over the conversion bench's window (doc/benches.md), and NF is the noise bench's DSB figure (doc/noise.md). Each `signoff run` writes the figures it judged to `spec/table.md`.
 
 | Corner | IDD (mA) | gain (dB) | IIP3 (dBm) | NF DSB (dB) | LOA peak (mV) | VB (V) | lowest emitter (V) | outputs (V) | bleeder VSD (V) | lowest tail VDS (V) | output offset (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 3.173 | 11.46 | −4.12 | 14.61 | 113.5 | 1.037 | 0.238 | 0.707 | 0.260 | 0.153 | 0.040 |
-| slow | 2.617 | 10.43 | −3.68 | 15.60 | 117.8 | 0.988 | 0.183 | 0.612 | 0.263 | 0.109 | 0.153 |
-| fast | 3.779 | 11.98 | −4.50 | 13.86 | 109.3 | 1.067 | 0.273 | 0.816 | 0.247 | 0.179 | 0.016 |
-| slow_lowres | 3.223 | 10.47 | −3.88 | 15.30 | 109.1 | 0.990 | 0.183 | 0.595 | 0.279 | 0.106 | 0.014 |
-| fast_highres | 3.064 | 11.85 | −4.35 | 14.18 | 118.0 | 1.056 | 0.263 | 0.835 | 0.229 | 0.173 | 0.048 |
+| typ | 3.284 | 12.09 | −3.70 | 14.06 | 122.2 | 1.046 | 0.243 | 0.672 | 0.268 | 0.156 | 0.039 |
+| slow | 2.832 | 11.52 | −3.54 | 14.83 | 126.8 | 0.998 | 0.188 | 0.545 | 0.299 | 0.108 | 0.113 |
+| fast | 3.770 | 12.13 | −4.14 | 13.47 | 117.7 | 1.067 | 0.270 | 0.806 | 0.236 | 0.178 | 0.007 |
+| slow_lowres | 3.412 | 11.40 | −3.73 | 14.61 | 117.5 | 0.996 | 0.185 | 0.537 | 0.312 | 0.104 | 0.053 |
+| fast_highres | 3.117 | 12.20 | −4.04 | 13.76 | 127.1 | 1.061 | 0.266 | 0.813 | 0.226 | 0.174 | 0.060 |
 
-The bleeder VSD and the lowest tail VDS are the lower of the two sides. The supply current spreads by +19% and −18% about the typical value, mostly because the tail current follows 1/R of the rppd reference (±10%) and the weak-inversion slope of the reference devices. That spread is by design, since the gain depends on IQ RL, but it leaves the fast corner 6% below the 4 mA limit. The DSB noise figure misses its 14 dB limit at every corner but fast, and the row is open in `signoff/pending`. At slow and slow_lowres the tails reach 0.106 to 0.109 V of drain-source voltage at the LO peaks, below their saturation voltage of about 0.14 V. The gain flatness over ±3 dB of LO (a stretch row of 1 dB) is 1.85 to 2.79 dB, so that stretch row is missed at every corner.
+The bleeder VSD and the lowest tail VDS are the lower of the two sides. The supply current spreads by +15% and −14% about the typical value. The tail current follows 1/R of the rppd reference (±10%), by design, since the gain depends on IQ RL, and the fast corner stays 6% below the 4 mA limit. The DSB noise figure misses its 14 dB limit at typ, slow and slow_lowres, and the row is open in `signoff/pending` (doc/attempts/nf_dsb.md). At slow and slow_lowres the tails reach 0.104 to 0.108 V of drain-source voltage at the LO peaks, below their saturation voltage of about 0.14 V. The gain flatness over ±3 dB of LO (a stretch row of 1 dB) is 1.47 to 1.99 dB, so that stretch row is missed at every corner.
 
 ## Extraction
 

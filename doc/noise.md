@@ -44,17 +44,17 @@ The bench is part of signoff/bhmix.toml and runs in every `signoff run`.
 
 ## Results on the extracted netlist
 
-From `signoff run signoff/bhmix.toml` at commit 7c6f40a, on the netlists that Magic extracted with resistance and capacitance. The limit is 14 dB (max). `gain_db` is the conversion bench's figure from the same run.
+From `signoff run signoff/bhmix.toml` at commit a8498be, on the netlists that Magic extracted with resistance and capacitance. The limit is 14 dB (max). `gain_db` is the conversion bench's figure from the same run.
 
 | corner | nf_dsb_db | nf_ssb_db | gain_db | signal_gain_db | static_gain_db | V_LO (mV) | pairs | tails | bleeders | RT | source | loads | wiring | RF bias | bench load |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 14.61 | 17.62 | 11.46 | 11.46 | 12.68 | 113.4 | 40.4 | 21.1 | 13.7 | 9.6 | 4.4 | 3.5 | 5.7 | 1.2 | 0.4 |
-| slow | 15.60 | 18.61 | 10.43 | 10.44 | 11.81 | 117.8 | 39.8 | 23.1 | 14.9 | 8.2 | 3.6 | 3.8 | 5.3 | 0.8 | 0.4 |
-| fast | 13.86 | 16.87 | 11.98 | 11.98 | 13.10 | 109.3 | 40.5 | 19.4 | 12.8 | 11.1 | 5.1 | 3.2 | 6.1 | 1.6 | 0.3 |
-| slow_lowres | 15.30 | 18.31 | 10.47 | 10.48 | 12.00 | 109.1 | 42.2 | 20.0 | 14.0 | 9.5 | 3.8 | 3.6 | 5.6 | 1.0 | 0.3 |
-| fast_highres | 14.18 | 17.19 | 11.85 | 11.86 | 12.77 | 118.0 | 38.7 | 22.4 | 13.8 | 9.5 | 4.9 | 3.5 | 5.7 | 1.3 | 0.4 |
+| typ | 14.06 | 17.07 | 12.09 | 12.09 | 13.06 | 122.1 | 39.2 | 22.4 | 12.9 | 9.2 | 5.1 | 3.5 | 5.9 | 1.4 | 0.4 |
+| slow | 14.83 | 17.84 | 11.52 | 11.53 | 12.64 | 126.8 | 39.5 | 23.7 | 13.6 | 8.2 | 4.4 | 3.7 | 5.5 | 1.0 | 0.4 |
+| fast | 13.47 | 16.48 | 12.13 | 12.13 | 13.01 | 117.7 | 38.8 | 21.3 | 12.4 | 10.1 | 5.7 | 3.3 | 6.3 | 1.7 | 0.3 |
+| slow_lowres | 14.61 | 17.62 | 11.40 | 11.41 | 12.71 | 117.4 | 41.6 | 20.9 | 12.9 | 9.4 | 4.5 | 3.5 | 5.8 | 1.1 | 0.3 |
+| fast_highres | 13.76 | 16.77 | 12.20 | 12.21 | 12.86 | 127.0 | 37.3 | 24.1 | 13.1 | 8.8 | 5.5 | 3.5 | 5.9 | 1.4 | 0.4 |
 
-The group columns are shares of the total output noise in percent, and bias and LO port stay under 0.1%. The noise bench's transient gain lies within 0.01 dB of the conversion bench's at every corner. The NF misses the limit at every corner but fast, by 1.60 dB at slow, and the row is open in `signoff/pending`. Against the capacitance-only extraction of the first layout (commit ebecd9c: 13.85 dB at typ, 14.88 dB at slow, 13.05, 14.37 and 13.57 dB at the other corners) it is 0.6 to 0.9 dB higher. Three things changed with the redrawn layout and the resistance: the transient gain is about 0.6 dB lower (doc/bhmix.md, Layout), the frozen gain now lies 0.9 to 1.5 dB above the transient one instead of 0.6 to 0.9 dB, and the extracted wire resistance adds 5.3 to 6.1% of the output noise, which the capacitance-only netlist could not hold. Magic's netlist still has no resistance in the wires that reach an npn13G2. Runs with that resistance added at slow (doc/wires.md) raise the NF by 0.06 dB for the drawn base wiring taken as shared by every unit and by 0.08 dB for the drawn emitter wiring placed at every unit.
+The group columns are shares of the total output noise in percent, and bias and LO port stay under 0.1%. The noise bench's transient gain lies within 0.01 dB of the conversion bench's at every corner. The NF misses the limit at typ, slow and slow_lowres, by 0.83 dB at slow, and the row is open in `signoff/pending`. The interleaved layout of commit 7c6f40a, before the redesign, read 14.61, 15.60, 13.86, 15.30 and 14.18 dB in the same corner order. The extracted wire resistance holds 5.5 to 6.3% of the output noise, most of it on the NTAIL net between the two tail gates (doc/attempts/nf_dsb.md, attempt 5). Magic's netlist has no resistance in the wires that reach an npn13G2. Runs with that resistance added at slow on the layout of commit 7c6f40a (doc/wires.md) raised the NF by 0.06 dB for the drawn base wiring taken as shared by every unit and by 0.08 dB for the drawn emitter wiring placed at every unit.
 
 ## Comparison with the paper's model
 

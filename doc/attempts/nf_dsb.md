@@ -77,3 +77,67 @@ Two probes sized the levers of the budget before the attempts. Each ran on a cop
 | fewer units | 16 units in 2 rows for each transistor, the generator's array called with two rows | 15.80 | 10.27 | 2.589 / not run | 0.097 |
 
 More current takes 0.57 dB off the NF at slow and adds 1.3 dB of gain, since RL stays, but the fast corner then draws 4.39 mA and the tails lose another 28 mV of headroom at slow. The current lever therefore works only together with a narrower spread over the corners. Half the units lower the pairs' capacitance (the frozen gain lies 1.09 dB above the transient one, against 1.37 dB), but the base resistance doubles, and the NF rises by 0.19 dB.
+
+## Attempt 4: a ΔVBE reference for a narrower current spread
+
+The subthreshold MOS beta multiplier was replaced by a ΔVBE cell of two npn13G2 (one and eight emitters) under the PMOS mirror, with the rppd resistor in the larger one's emitter, so that the tail current no longer follows the MOS corner (doc/bhmix.md, Circuit). xrref was sized on the extracted netlist for 3.77 mA at fast. From `signoff run signoff/bhmix.toml` at each commit:
+
+| Corner | IDD (mA), 7c6f40a / 6977dc8 | gain (dB) | NF DSB (dB) | lowest tail VDS (V) |
+|---|---|---|---|---|
+| typ | 3.173 / 3.283 | 11.46 / 11.88 | 14.61 / 14.46 | 0.153 / 0.157 |
+| slow | 2.617 / 2.831 | 10.43 / 11.29 | 15.60 / 15.23 | 0.109 / 0.110 |
+| fast | 3.779 / 3.770 | 11.98 / 11.98 | 13.86 / 13.87 | 0.179 / 0.179 |
+| slow_lowres | 3.223 / 3.412 | 10.47 / 11.09 | 15.30 / 15.08 | 0.106 / 0.106 |
+| fast_highres | 3.064 / 3.117 | 11.85 / 12.11 | 14.18 / 14.10 | 0.173 / 0.176 |
+
+The spread of the supply current narrowed from +19%/−18% to +15%/−14% about typical, and slow gained 8% of current, 0.86 dB of gain and 0.37 dB of NF. What still spreads is the rppd corner (±10%), which the gain needs, the tails' low drain-source voltage at 1.08 V and the PMOS mirrors over the supply. Kept.
+
+## Attempt 5: gate wiring and base-to-emitter coupling in the layout
+
+Deleting the extracted capacitors of one class of nets at a time from the slow corner's netlist of commit 7c6f40a, and running the noise bench on each copy, ranked the couplings that cost transient gain. The figures are the changes against 15.605 dB and 10.435 dB.
+
+| Capacitors deleted | Count | Gain (dB) | NF (dB) |
+|---|---|---|---|
+| every one touching EA or EB | 96 | +0.683 | −0.600 |
+| EA and EB to RFP and RFN | 16 | +0.536 | −0.476 |
+| every one touching LOA or LOB | 84 | +0.299 | −0.288 |
+| RF to LO | 16 | +0.109 | −0.101 |
+| emitter to LO | 16 | +0.108 | −0.103 |
+| LO to output | 16 | +0.100 | −0.094 |
+| RF to output | 16 | −0.289 | +0.252 |
+
+The layout was then redrawn in four steps: the tail and bleeder gate bars on two contact rows under a 2 µm strap with Metal2 plates and 8 µm NTAIL and NBL tracks (the resistance between the two tail gates fell from 52 Ω to 1.3 Ω), the bases out of the array on TopMetal1 alone, and the unit's base and collector plates kept clear of the emitter plate (EA to RFP from 71.7 fF to 42.2 fF). At slow the NF fell from 15.60 to 14.99 dB, the gain rose from 10.43 to 10.85 dB and the wiring share fell from 5.3% to 1.2% (`signoff run signoff/bhmix.toml` on the layout alone, before attempts 4 and 6). The systematic output offset, however, rose to 0.23 mV at fast, over the 0.2 mV row, and with attempts 4 and 6 added it read 0.199 to 0.226 mV at four corners, three of them over the row. With the LO off, an operating point of the fast extracted netlist already gives −0.22 mV across the outputs, so the offset is static. The two bleeder sources and the two load ends agree within 0.04 mV, and a Metal4 layer stacked on both output buses left the offset where it was (0.240 mV at fast), so its cause was not found. Not kept, because the offset row must hold. The redrawn layout is in the history of main (commits e84f738 to 1da10b4, reverted in a8498be).
+
+## Attempt 6: bleeder degeneration and LO drive
+
+The bleeder source resistors were lengthened and the bench LO raised, each measured at slow on the R and C extraction (`signoff sim signoff/bhmix.toml noise --corner slow` and `conversion --corner slow`, before attempt 4):
+
+| Step | NF at slow (dB) | gain (dB) | bleeder VSD (V) | offset at slow (mV) |
+|---|---|---|---|---|
+| start, 9.6 µm and 0.65 V | 15.605 | 10.43 | 0.263 | 0.153 |
+| bleeder 11.5 µm | 15.498 | 10.50 | 0.252 | 0.117 |
+| bleeder 13.4 µm | 15.415 | 10.61 | 0.251 | 0.093 |
+| bleeder 15.4 µm | 15.349 | 10.75 | 0.261 | 0.076 |
+| bleeder 13.4 µm, LO 0.751 V | 14.862 | 10.89 | 0.253 | 0.169 |
+| bleeder 9.6 µm, LO 0.751 V | 15.069 | 10.72 | 0.265 | 0.222 |
+| bleeder 10.5 µm, LO 0.751 V | 15.011 | 10.75 | 0.259 | 0.201 |
+| bleeder 10.5 µm, LO 0.70 V | 15.227 | 10.65 | 0.258 | 0.177 |
+
+At 13.4 µm the bleeder PMOS leaves saturation at fast and fast_highres (VSD 0.196 V against a saturation voltage of 0.210 V at fast, from an operating point with the LO off), and the bleeder reference's sink loses its headroom at slow, so the split moves from 22/32 of IQ. At 10.5 µm the PMOS keeps 13 to 74 mV of margin at every corner. On this layout a harder LO helps, against attempt 1 on the first layout, because the transient gain rises with it, but it also raises the systematic offset, and 0.70 V is the largest drive that keeps it under 0.2 mV with the 10.5 µm bleeder. RT was lowered too (16 and 18 µm wide with 73 µm coupling capacitors), but the LO at the bases fell with it, since the 25 Ω of the LO port sets it, and the NF rose at every drive tried. Kept at 10.5 µm and 0.70 V.
+
+## State after the redesign
+
+The committed design holds attempts 4 and 6 on the layout of commit 7c6f40a. `signoff run signoff/bhmix.toml` at commit a8498be gives 14.06 dB (typ), 14.83 dB (slow), 13.47 dB (fast), 14.61 dB (slow_lowres) and 13.76 dB (fast_highres), so the row misses at three corners, by 0.83 dB at slow, and stays open in `signoff/pending`. The other targets of the redesign are met at every corner: gain at least 11.40 dB, IIP3 at least −4.14 dBm and a supply current of at most 3.770 mA (doc/bhmix.md, Operating point).
+
+What is left, at slow, against the budget at the top of this file:
+
+| Step | Expected | Measured |
+|---|---|---|
+| NTAIL wiring | −0.2 dB | −0.35 dB in attempt 5, not kept for the offset; the committed layout still has it (wiring 5.5%) |
+| layout capacitance | −0.3 to −0.6 dB | about −0.3 dB in attempt 5, not kept for the offset |
+| current spread | −0.5 to −0.8 dB | −0.37 dB, with 8% more current at slow |
+| bleeder degeneration | −0.2 dB | about −0.1 dB at 10.5 µm, the most that keeps the PMOS saturated at fast |
+| RT | −0.2 dB | worse at every size tried, because the LO port sets the LO at the bases |
+| LO drive (not in the budget) | | about −0.4 dB at 0.70 V, limited by the output offset |
+
+Attempt 5 showed that the layout alone is worth about 0.6 dB at slow, which with the committed sizes would bring slow near 14.2 dB and typ under the limit. It stands on finding the static output offset that came with it. The remaining distance then lies in the current, which the 4 mA limit at fast caps once the rppd spread is kept for the gain, and in the tails, whose degeneration has no headroom left at 1.08 V while they sit below saturation at the LO peaks.
