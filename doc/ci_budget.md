@@ -22,6 +22,8 @@ The run below is `.ci/run` on a clean clone of commit 61ef1dc, with `parasitics 
 | signoff as a whole | 2184.5 s, SIGNOFF OPEN (lef, nf_dsb and the trim rows open) |
 | total | 37 min 15 s |
 
+After the redesign for noise margin (the ΔVBE reference), a clean-clone `.ci/run` of commit a8498be with the same pinning took 44 min 35 s: install 30 s, tests 18.7 s, drc 20 s, lvs 13 s, pex 29 s, spec 2376 s, faults 244 s (both caught), SIGNOFF OPEN on the same pending rows. A `signoff run` on six other cores and a second clean-clone CI run of commit f2ac25f on six cores (17 min 57 s, green) ran beside it the whole time, so this figure is an upper one for an idle two-core machine.
+
 The resistance raises the cost of every transient. One conversion run at typ took 172 s on the R and C netlist in a whole `signoff run` on eight cores and 80 s on the capacitance-only netlist of the same layout in `make compare-c`'s simulation with five jobs (commit 7c6f40a, from the times of each run folder's deck and result files), and 156 s in the two-core CI run above. The one-corner rows that the faults must fail (`supply_current_typ` and `conversion_gain_typ`) keep the faults at 228 s, against 836 s when each fault copy ran the conversion bench at five corners.
 
 The run before resistance extraction, on a clean clone of commit 84fa49e with the same pinning and nothing else running, took 39 min 28 s (spec 1446 s, faults 836 s at five corners, drc 189 s).
