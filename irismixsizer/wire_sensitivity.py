@@ -14,6 +14,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from irismixsizer.crosscheck import CrosscheckError, printed
+
 TERMINALS = {'c': 0, 'b': 1, 'e': 2}
 PAIR_BASES = {'loa', 'lob', 'rfp', 'rfn'}
 MODES = ('unit', 'common')
@@ -53,15 +55,12 @@ def rewrite(netlist, terminal, ohms, mode):
         if inside and match and match.group(3).lower() in PAIR_BASES:
             nodes = list(match.group(2, 3, 4))
             net = nodes[index]
+            nodes[index] = f'{net}_wire{units}' if mode == 'unit' else f'{net}_wire'
+            lines.append(f'{match.group(1)} {" ".join(nodes)} {match.group(5)} {match.group(6)}')
             if mode == 'unit':
-                nodes[index] = f'{net}_wire{units}'
-                lines.append(f'{match.group(1)} {" ".join(nodes)} {match.group(5)} {match.group(6)}')
                 lines.append(f'Rsensitivity{units} {net} {nodes[index]} {ohms:g}')
-            else:
-                nodes[index] = f'{net}_wire'
-                if net not in shared:
-                    shared.append(net)
-                lines.append(f'{match.group(1)} {" ".join(nodes)} {match.group(5)} {match.group(6)}')
+            elif net not in shared:
+                shared.append(net)
             units += 1
             continue
         if inside and lower.startswith('.ends'):
@@ -73,16 +72,11 @@ def rewrite(netlist, terminal, ohms, mode):
     return '\n'.join(lines) + '\n', units
 
 
-def read_figures(text, where):
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r'^(\w+) = (\S+)$', line.strip())
-        if match and match.group(1) in FIGURES:
-            found[match.group(1)] = float(match.group(2))
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        raise SensitivityError(f'{where}: the noise bench printed no {", ".join(missing)}')
-    return found
+def read_figures(path):
+    try:
+        return printed(path, FIGURES)
+    except CrosscheckError as error:
+        raise SensitivityError(str(error)) from None
 
 
 def run_case(name, netlist, header, folder):
@@ -96,7 +90,7 @@ def run_case(name, netlist, header, folder):
     if done.returncode != 0:
         last = (done.stderr.strip().splitlines() or ['no message'])[-1]
         raise SensitivityError(f'case {name}: the noise bench failed: {last}')
-    return read_figures(done.stdout, f'case {name}')
+    return read_figures(folder / 'bench.txt')
 
 
 def main(argv=None):

@@ -361,6 +361,7 @@ def stack_caps(caps, right, top):
         column += cap.plate.transformed(pya.Trans(cap.x, cap.y))
     return column
 
+
 class Cluster:
     """The lo coupling of one pair at the array's edge, drawn for the left side and mirrored for the right."""
 

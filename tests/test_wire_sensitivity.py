@@ -57,9 +57,24 @@ def test_case_forms():
     assert sensitivity.parse_case('e:14:unit') == ('e', 14.0, 'unit')
 
 
-def test_missing_figure():
+def test_missing_figure(tmp_path):
+    path = tmp_path / 'bench.txt'
+    path.write_text('nf_dsb_db = 15.6\n')
     with pytest.raises(sensitivity.SensitivityError, match='signal_gain_db'):
-        sensitivity.read_figures('nf_dsb_db = 15.6\n', 'case x')
+        sensitivity.read_figures(path)
+
+
+def test_garbled_figure(tmp_path):
+    path = tmp_path / 'bench.txt'
+    path.write_text('nf_dsb_db = 15.6x\nsignal_gain_db = 10.4\n')
+    with pytest.raises(sensitivity.SensitivityError, match='cannot read'):
+        sensitivity.read_figures(path)
+
+
+def test_figures_read(tmp_path):
+    path = tmp_path / 'bench.txt'
+    path.write_text('nf_dsb_db = 15.6\nshare_pairs_pct = 40\nsignal_gain_db = 10.4\n')
+    assert sensitivity.read_figures(path) == {'nf_dsb_db': 15.6, 'signal_gain_db': 10.4}
 
 
 def test_missing_run(tmp_path, capsys):
