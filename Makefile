@@ -2,12 +2,13 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 SIZES := design/bhmix.sizes.toml
-KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KIT := $(PDK_ROOT)/ihp-sg13g2
+KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 TIMED := scripts/timed
 
-.PHONY: run check setup netlist layout test signoff pending views op crosscheck noise-check compare-c clean
+.PHONY: run check setup kit netlist layout test signoff pending views op figures crosscheck noise-check compare-c clean
 
-run: setup
+run: setup kit
 	$(MAKE) --no-print-directory netlist
 	$(MAKE) --no-print-directory layout
 	$(MAKE) --no-print-directory op
@@ -22,6 +23,13 @@ check: setup
 
 setup: $(VENV)/.installed
 
+# the kit's PCells and models, checked before any tool is started
+kit:
+	@if [ -z "$(PDK_ROOT)" ]; then \
+		echo "PDK_ROOT is not set: set it to the folder that holds ihp-sg13g2, the IHP SG13G2 kit" >&2; exit 1; fi
+	@for path in "$(KLAYOUT_PATH)/python/sg13g2_pycell_lib" "$(KIT)/libs.tech/ngspice/models/cornerHBT.lib"; do \
+		[ -e "$$path" ] || { echo "PDK_ROOT=$(PDK_ROOT) holds no IHP SG13G2 kit: $$path is missing; set PDK_ROOT to the folder that holds ihp-sg13g2" >&2; exit 1; }; done
+
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -34,7 +42,7 @@ netlist:
 # fixed name, so two layouts drawn at once (the fault copies of a signoff run) can delete each
 # other's file (fixed upstream after the kit on this machine, see doc/ci_budget.md). Each KLayout run
 # therefore gets a temp folder of its own.
-layout: build/cells/bhmix.spice
+layout: kit build/cells/bhmix.spice
 	@mkdir -p build/gds build/tmp
 	@tmp=$$(mktemp -d "$(CURDIR)/build/tmp/klayout.XXXXXX") && \
 	echo "TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/bhmix.py -rd netlist=build/cells/bhmix.spice -rd out=build/gds/bhmix.gds" && \
@@ -47,7 +55,7 @@ build/cells/bhmix.spice: $(SIZES)
 test:
 	$(PY) -m pytest -q tests
 
-signoff:
+signoff: kit
 	signoff run signoff/bhmix.toml
 
 pending:
@@ -59,8 +67,13 @@ views: netlist
 	cp build/cells/bhmix.spice cells/bhmix.spice
 	cp build/benches/*.sp benches/
 
-op:
-	signoff sim signoff/bhmix.toml conversion --corner typ --schematic
+# the conversion bench at the typical corner on the netlist and benches just rendered into build from the sizes
+op: kit
+	signoff sim signoff/bhmix.toml conversion --corner typ --schematic -D views=build --out build/op
+
+# the paper's figures and tables, rewritten in doc/figures
+figures: setup
+	$(PY) -m irismixsizer.cli theory --figures doc/figures
 
 # second routes for gain and IIP3, on the extracted netlists of the last signoff run, outside CI
 crosscheck:
@@ -71,7 +84,7 @@ clean:
 
 # the conversion bench on a capacitance-only extraction of the same layout, for comparison with the
 # sign-off's R and C figures; needs `make layout` first, outside CI
-compare-c:
+compare-c: kit
 	@grep -q '^parasitics = "rc"' signoff/bhmix.toml || { echo "compare-c: signoff/bhmix.toml has no parasitics = \"rc\" line" >&2; exit 1; }
 	@mkdir -p build && sed '/^parasitics = "rc"/d' signoff/bhmix.toml > build/bhmix_c.toml
 	signoff run build/bhmix_c.toml --only drc,lvs,pex
@@ -83,7 +96,7 @@ NOISE_CHECK_WORKERS ?= 2
 NOISE_CHECK_RUN ?= build/signoff/bhmix
 NOISE_CHECK_CORNER ?= typ
 NOISE_CHECK_DOC ?= doc/noise_check.md
-noise-check:
+noise-check: kit
 	$(PY) -m irismixsizer.noise_check --run $(NOISE_CHECK_RUN) --corner $(NOISE_CHECK_CORNER) --seeds 4 \
 		--source-seeds 3 --length-ns 1000 --workers $(NOISE_CHECK_WORKERS) --out build/noise_check_$(NOISE_CHECK_CORNER) \
 		--doc $(NOISE_CHECK_DOC)
