@@ -35,7 +35,7 @@ $(VENV)/.installed: pyproject.toml
 	$(PY) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 	touch $@
 
-netlist:
+netlist: setup
 	$(PY) -m irismixsizer.cli netlist $(SIZES) --out build
 
 # The kit's PCell library writes and then deletes a preprocessed module under the temp folder, by a
@@ -49,10 +49,10 @@ layout: kit build/cells/bhmix.spice
 	TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/bhmix.py -rd netlist=build/cells/bhmix.spice \
 		-rd out=build/gds/bhmix.gds; status=$$?; rm -rf "$$tmp"; exit $$status
 
-build/cells/bhmix.spice: $(SIZES)
+build/cells/bhmix.spice: $(SIZES) $(wildcard irismixsizer/templates/*.j2) irismixsizer/netlist.py irismixsizer/sizes.py | setup
 	$(PY) -m irismixsizer.cli netlist $(SIZES) --out build
 
-test:
+test: setup kit
 	$(PY) -m pytest -q tests
 
 signoff: kit
@@ -68,7 +68,7 @@ views: netlist
 	cp build/benches/*.sp benches/
 
 # the conversion bench at the typical corner on the netlist and benches just rendered into build from the sizes
-op: kit
+op: kit build/cells/bhmix.spice
 	signoff sim signoff/bhmix.toml conversion --corner typ --schematic -D views=build --out build/op
 
 # the paper's figures and tables, rewritten in doc/figures
@@ -76,7 +76,7 @@ figures: setup
 	$(PY) -m irismixsizer.cli theory --figures doc/figures
 
 # second routes for gain and IIP3, on the extracted netlists of the last signoff run, outside CI
-crosscheck:
+crosscheck: setup kit
 	$(PY) -m irismixsizer.cli crosscheck
 
 clean:
@@ -96,7 +96,7 @@ NOISE_CHECK_WORKERS ?= 2
 NOISE_CHECK_RUN ?= build/signoff/bhmix
 NOISE_CHECK_CORNER ?= typ
 NOISE_CHECK_DOC ?= doc/noise_check.md
-noise-check: kit
+noise-check: setup kit
 	$(PY) -m irismixsizer.noise_check --run $(NOISE_CHECK_RUN) --corner $(NOISE_CHECK_CORNER) --seeds 4 \
 		--source-seeds 3 --length-ns 1000 --workers $(NOISE_CHECK_WORKERS) --out build/noise_check_$(NOISE_CHECK_CORNER) \
 		--doc $(NOISE_CHECK_DOC)

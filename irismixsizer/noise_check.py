@@ -20,14 +20,13 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 from scipy import signal
 
-from . import frozen, measure, noise_engine, spice
+from . import frozen, made, measure, noise_engine, spice
 from .noise_engine import NoiseEngineError
 from .theory import BOLTZMANN
 
@@ -327,7 +326,7 @@ def report(outcome, args, argv):
     engine_source_frozen = engine_density(frozen_source(bands, result), ("source",))
     source_difference, source_state = verdict(source_mean, engine_source)
     frozen_difference = 10 * math.log10(source_mean / engine_source_frozen)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    commit = made.commit(args.doc)
     command = f"python -m irismixsizer.noise_check {' '.join(argv)}"
     rows = []
     for name, value in outcome["densities"].items():

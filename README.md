@@ -15,16 +15,26 @@ irismixsizer sizes a balanced bipolar harmonic mixer from the closed-form analys
 
 ## Set-up and use
 
-Both commands start from a fresh clone and do all the set-up (a virtual environment in `.venv` with the Python packages).
+The first two commands start from a fresh clone and do all the set-up (a virtual environment in `.venv` with the Python packages). Every target that starts KLayout, ngspice or signoff first checks that `PDK_ROOT` holds the IHP SG13G2 kit and names what to set when it does not.
 
-| Command | What it does |
-|---|---|
-| `make run` | renders the netlist and the benches, draws the layout (`build/gds/bhmix.gds`) and prints the operating point of the block at the typical corner |
-| `make check` | the test command: renders every netlist and layout from source, runs the tests, runs `signoff run signoff/bhmix.toml` whole, prints `signoff/pending` and the time of every step, and fails when signoff fails |
+| Command | What it does | Needs first |
+|---|---|---|
+| `make run` | renders the netlist and the benches from `design/bhmix.sizes.toml` into `build/`, draws the layout (`build/gds/bhmix.gds`) and runs the conversion bench at the typical corner on the rendered schematic, printing its figures and every row it judges; it exits non-zero when a row is missed | nothing |
+| `make check` | the test command: renders every netlist and layout from source, runs the tests, runs `signoff run signoff/bhmix.toml` whole, prints `signoff/pending` and the time of every step, and fails when signoff fails | nothing |
+| `make netlist` | renders the cell netlist and the benches into `build/` | nothing |
+| `make layout` | draws `build/gds/bhmix.gds` from the rendered netlist | nothing |
+| `make op` | the conversion bench of `make run` alone, in `build/op` | nothing |
+| `make test` | the tests | nothing |
+| `make signoff` | `signoff run signoff/bhmix.toml` on the committed views and the drawn layout, in `build/signoff/bhmix` | `make layout` |
+| `make views` | copies the rendered netlist and benches over the committed ones in `cells/` and `benches/`, after a change of sizes or templates | nothing |
+| `make figures` | rewrites the paper's figures and tables in `doc/figures` | nothing |
+| `make crosscheck` | compares the gain and IIP3 of a signoff run with their second routes at all five corners and writes `doc/crosscheck.md` (doc/benches.md, Second routes) | `make signoff` |
+| `make noise-check` | compares the noise engine with a transient of the extracted block in which trnoise sources stand for the dominant devices and the RF source, at the corner `NOISE_CHECK_CORNER` (typ) of the run `NOISE_CHECK_RUN` (`build/signoff/bhmix`) with `NOISE_CHECK_WORKERS` (2) runs at a time (doc/noise.md, Check with trnoise and the real LO) | `make signoff` |
+| `make compare-c` | the conversion bench on a capacitance-only extraction of the drawn layout, for comparison with the sign-off's resistance and capacitance figures | `make layout` |
+| `make pending` | prints the open rows of `signoff/pending` | nothing |
+| `make clean` | removes `build/` | nothing |
 
-`.ci/run` installs what it needs and then runs `make check`.
-
-Other targets: `make netlist` (render into `build/`), `make layout`, `make test`, `make signoff`, `make views`, which copies the freshly rendered netlist and benches over the committed ones in `cells/` and `benches/` after a change of sizes or templates, `make compare-c`, which runs the conversion bench on a capacitance-only extraction of the drawn layout for comparison with the sign-off's resistance and capacitance figures (outside CI), `make crosscheck`, which compares the gain and IIP3 of the last signoff run with their second routes at all five corners, and `make noise-check`, which compares the noise engine with a transient of the extracted block in which trnoise sources stand for the dominant devices and the RF source (outside CI; the typical corner of `build/signoff/bhmix` unless `NOISE_CHECK_CORNER` and `NOISE_CHECK_RUN` say otherwise, with `NOISE_CHECK_WORKERS` runs at a time; its run time is in doc/noise.md). `irismixsizer theory` prints the paper's worked examples and writes the figures of `doc/figures/`.
+`.ci/run` installs what it needs and then runs `make check`. `make crosscheck`, `make noise-check`, `make compare-c` and `make figures` run outside CI. `make run` and `make op` simulate what the sizes give, while `make signoff` and `make check` simulate the committed views, which signoff's rebuilt check holds equal to a fresh render. `irismixsizer theory` prints the paper's worked examples and writes its figures to `build/figures`.
 
 ## Tools that the project needs
 

@@ -38,8 +38,8 @@ The two-tone levels run from the highest down. The IM3 of the lowest level lies 
 | twotone | `iip3_direct_dbm` | P_in + (P_fund − P_IM3) / 2 at the lowest level |
 | twotone | `iip2_dbm` | the same with IM2 at 10 MHz and a slope-2 fit, printed only where the fit holds |
 | twotone | `slope_fund`, `slope_im3`, `slope_im2` | free-fit slopes, so that a bad point shows |
-| startup | `startup_fast_idd_pct`, `startup_fast_vb_mv` | supply current and VB 3.8 µs after a 20 ns ramp from 0 V, against the dc solution |
-| startup | `startup_slow_idd_pct`, `startup_slow_vb_mv` | the same 3.8 µs after a 2 µs ramp |
+| startup | `startup_fast_idd_pct`, `startup_fast_vb_mv` | supply current and VB averaged from 3.8 to 4.0 µs after VDD starts a 20 ns ramp from 0 V, against the dc solution |
+| startup | `startup_slow_idd_pct`, `startup_slow_vb_mv` | the same, averaged from 5.8 to 6.0 µs after VDD starts a 2 µs ramp |
 
 A free-fit slope more than 0.25 from its order stops the fit. For IM3 that fails the bench. For IM2 the figure is left out with the reason in the post log, because a block without mismatch puts IM2 near the simulator's floor, and no row reads `twotone.iip2_dbm` (the IIP2 row comes from the trim bench with mismatch).
 

@@ -33,13 +33,13 @@ RFP and RFN must be driven through a low-resistance winding between them (a balu
 | bleeder reference | PMOS diode with one unit of the bleeder's source resistor, fed by one tail unit | each bleeder is 22 such units, so it carries 22/32 of IQ at every corner |
 | VB generator | one replica unit on a replica tail, an error amplifier, a PMOS pass device, a one-unit sink and 25 pF of MIM decoupling | VB = VBE + a target emitter voltage |
 
-The reference current is set by an rppd resistor, and every load, degeneration and target resistor is rppd too, so IQ RL and the target emitter voltage do not move with the resistor corner. The reference is a ΔVBE cell. xqn1, with one emitter, is diode-connected on the output of the PMOS mirror, and xqn2, with eight emitters, carries the mirror's input current through xrref, so the current is nf VT ln 8 / R (nf = 1.018 in the kit's model) and does not move with the MOS corner. The subthreshold MOS beta multiplier that it replaced moved by −6% at ss and +5% at ff at a fixed supply. The remaining spread is the rppd corner (±10%), the tails' low drain-source voltage at 1.08 V, which leaves them 4% short of the reference unit, and the PMOS mirrors over the supply range (about ±1.2%). The cell's ΔVBE is only 55 mV, so every millivolt dropped between xqn2's emitter, xrref and xqn1's emitter moves the current by 1.8%. The extracted NS2 wire (47 Ω) and the VSS rise at xrref take about 1.5%, and xrref is sized on the extracted netlist.
+The reference current is set by an rppd resistor, and every load, degeneration and target resistor is rppd too, so IQ RL and the target emitter voltage do not move with the resistor corner. The reference is a ΔVBE cell. xqn1, with one emitter, is diode-connected on the output of the PMOS mirror, and xqn2, with eight emitters, carries the mirror's input current through xrref, so the current is nf VT ln 8 / R (nf = 1.018 in the kit's model) and does not move with the MOS corner. The subthreshold MOS beta multiplier that it replaced in commit 0472c38 moved by −6% at ss and +5% at ff at a fixed supply. The remaining spread is the rppd corner (±10%), the tails' low drain-source voltage at 1.08 V, which leaves them 4% short of the reference unit, and the PMOS mirrors over the supply range (about ±1.2%). The cell's ΔVBE is only 55 mV, so every millivolt dropped between xqn2's emitter, xrref and xqn1's emitter moves the current by 1.8%. The extracted NS2 wire (47 Ω) and the VSS rise at xrref take about 1.5% in the extraction of commit 6977dc8, and xrref is sized on the extracted netlist.
 
-The start-up branch senses NTAIL. A small NMOS on NTAIL holds the start-up gate low whenever the tail reference carries current, and a weak long PMOS pulls it up otherwise, which turns on the device that pulls PB down. An earlier version sensed NB1 with a device as wide as the reference's. In a layout with 40 µm fingers its leakage held the start-up gate at 0.32 V at fast_highres, where the operating point settled at 0.73 mA instead of 3 mA.
+The start-up branch senses NTAIL. A small NMOS on NTAIL holds the start-up gate low whenever the tail reference carries current, and a weak long PMOS pulls it up otherwise, which turns on the device that pulls PB down. An earlier version, before commit effd3e8, sensed NB1 with a device as wide as the reference's. In a layout with 40 µm fingers its leakage held the start-up gate at 0.32 V at fast_highres, where the operating point settled at 0.73 mA instead of 3 mA.
 
-Every MOS finger is 10 µm wide or less, and the sizes schema refuses wider ones. A probe of the kit's sg13_lv models at fixed bias showed that a single finger does not scale with its width above about 10 µm: a 55 µm PMOS finger carried 1.2 times the current of a 5 µm one, and a 40 µm NMOS finger 6 times that of a 10 µm one. An attempt with 40 µm fingers to cut simulation time put every corner into a wrong bias state.
+Every MOS finger is 10 µm wide or less, and the sizes schema refuses wider ones. A probe of the kit's sg13_lv models at fixed bias, made before commit effd3e8, showed that a single finger does not scale with its width above about 10 µm: a 55 µm PMOS finger carried 1.2 times the current of a 5 µm one, and a 40 µm NMOS finger 6 times that of a 10 µm one. An attempt with 40 µm fingers to cut simulation time put every corner into a wrong bias state.
 
-The VB generator keeps the lowest emitter voltage of the pairs at the target. The replica unit runs at the full tail current of one unit (IQ / 32), which is the current of a conducting unit at the LO trough, and its emitter is compared with a target voltage made by the reference current in an rppd resistor. The amplifier is a PMOS pair with a diode load, whose current is mirrored into a PMOS diode that drives the pass device as a current mirror. Every node of the loop other than VB is at low impedance, so the VB decoupling sets the dominant pole. An earlier version with a two-stage amplifier driving the pass gate from a high-impedance node oscillated at about 1.7 MHz with ±45 mV on VB after a supply ramp. The sink sets the pass device's minimum current, so that its leakage at the fast corner cannot lift VB.
+The VB generator keeps the lowest emitter voltage of the pairs at the target. The replica unit runs at the full tail current of one unit (IQ / 32), which is the current of a conducting unit at the LO trough, and its emitter is compared with a target voltage made by the reference current in an rppd resistor. The amplifier is a PMOS pair with a diode load, whose current is mirrored into a PMOS diode that drives the pass device as a current mirror. Every node of the loop other than VB is at low impedance, so the VB decoupling sets the dominant pole. An earlier version with a two-stage amplifier driving the pass gate from a high-impedance node, before the first commit of the block (e7642b4), oscillated at about 1.7 MHz with ±45 mV on VB after a supply ramp. The sink sets the pass device's minimum current, so that its leakage at the fast corner cannot lift VB.
 
 VB must also be a low impedance at the LO frequency, because the LO current of both pairs returns through RT into VB. With 5.4 pF of decoupling, VB moved with the LO and LOA reached twice the intended swing. The 25 pF now fitted is about 5 Ω at 1.2 GHz. It is drawn as four 65 µm MIM units, two of them at the VB end of each RT, so that the LO current of each pair returns to VSS next to its own RT.
 
@@ -68,9 +68,9 @@ Every figure of the block is taken on the netlist that Magic extracts in signoff
 | LO source | 50 Ω single-ended with a 50 Ω termination to VSS |
 | RF source | 50 Ω through a balun of coupled inductors (10 nH, k = 0.999), so the pins see a few ohms at baseband |
 | baseband load | 1 pF from each output to VSS and 20 kΩ across the outputs |
-| window | 100 ns to 200 ns, which holds 120 LO periods and one 10 MHz period, at a 12.207 ps step |
-| supply current | average of the VDD current over the window |
-| start-up | VDD ramped from 0 V with every node discharged (`uic`), in 20 ns and in 2 µs, with the LO off; supply current and VB after the ramp are compared with the dc solution |
+| start-up | VDD ramped from 0 V with every node discharged (`uic`), in 20 ns and in 2 µs, with the LO off |
+
+The windows, the time step and the definition of every figure are in doc/benches.md.
 
 The start-up bench passes at every corner. The start-up branch is needed by the ΔVBE reference: in a probe with the start-up device's gate tied to VSS, the block stayed off (79 nA) after a 20 ns ramp at the typical corner. Only that corner was probed. The MOS reference that came before it started without the branch in the same probe.
 

@@ -34,13 +34,13 @@ An earlier clean-clone run of commit e8bb9b8 on the same two cores, while five n
 
 ## Cost of one bench run
 
-Each figure is one ngspice run of a signoff run folder, started by hand on an otherwise idle machine, with one thread.
+Each figure is one ngspice run, with one thread on an otherwise idle machine, of the decks in a signoff run folder made from the work tree before commit 4b313fe, whose bias still had 271 MOS fingers.
 
 | Run | Netlist | Transient | Wall time |
 |---|---|---|---|
 | conversion, typ | extracted, 271 MOS fingers, default solver | 200 ns at 12.207 ps | 178 s |
 | the same | the same, KLU | 200 ns at 12.207 ps | 131 s |
-| the same | MOS fingers merged into 43 instances by hand, KLU | 200 ns at 12.207 ps | 44 s |
+| the same | MOS fingers merged into 43 instances in an edited copy of the netlist, KLU | 200 ns at 12.207 ps | 44 s |
 | two-tone, fast | extracted, 271 MOS fingers, KLU, reltol 1e-4 | 375 ns at 12.207 ps | 275 s |
 
 Magic extracts every finger of a multi-finger MOS as its own PSP instance, and those instances set most of the cost, as the merged run shows. The merged netlist was a timing probe only and is not used. Fingers cannot simply be widened, because the kit's models do not scale with the width of a single finger above about 10 µm (`doc/bhmix.md`). The design therefore takes its bleeder reference and VB sink from single tail units instead of 30-finger mirrors of the weak-inversion reference, which brought the extracted block to 193 fingers.

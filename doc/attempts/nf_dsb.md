@@ -22,7 +22,7 @@ At slow the target needs the total output noise over the source's signal part to
 
 The sum is 1.4 to 2.0 dB, so the target is reached only if most of the steps deliver their upper figure. The tail degeneration is not in the list, because at slow the tails already reach 0.106 to 0.109 V of drain-source voltage at the LO peaks, below their saturation voltage (design review case 15), and the LO drive is not in it, because attempt 1 below showed that a harder drive moves noise from the pairs to the tails.
 
-The DSB noise figure is measured by the `noise` command bench on the extracted netlist (`irismixsizer.noise_engine`). The limit is 14 dB at every corner. The starting point is the design of `design/bhmix.sizes.toml` before the attempts below, with the figures from `signoff run signoff/bhmix.toml` on 2026-12-23.
+The DSB noise figure is measured by the `noise` command bench on the extracted netlist (`irismixsizer.noise_engine`). The limit is 14 dB at every corner. The starting point is the design of `design/bhmix.sizes.toml` before the attempts below, with the figures from a `signoff run signoff/bhmix.toml` of that design. It was never committed, because commit 4b313fe, the first to hold the design, already holds attempt 2, which differs from it in the tail source resistors (8.0 µm in place of 5.3 µm) and the VB target resistor (224 µm in place of 200 µm).
 
 | Corner | nf_dsb_db | pairs | tails | bleeders | RT | source | loads |
 |---|---|---|---|---|---|---|---|
@@ -34,7 +34,7 @@ The DSB noise figure is measured by the `noise` command bench on the extracted n
 
 The shares are of the total output noise at 10 MHz. Only the slow corner misses, by 0.36 dB, so an attempt needs about 8% less added noise there. The tail current at the slow corner is 16% below typical, because the reference follows 1/R of the rppd corner and the MOS corner, which sets IQ RL constant for the gain but raises every noise source relative to the signal.
 
-Each attempt below changes one thing from the starting point and is measured at the slow corner with `signoff sim signoff/bhmix.toml noise --corner slow` on the extracted netlist, in a copy of the repository.
+Each attempt below changes one thing from the starting point and is measured at the slow corner with `signoff sim signoff/bhmix.toml noise --corner slow` on the extracted netlist, in a copy of the work tree before commit 4b313fe.
 
 ## Attempt 1: LO drive at the plan's +1.5 dBm
 
@@ -56,7 +56,7 @@ Result: 14.06 dB at the slow corner, 0.08 dB worse than attempt 2. The RT share 
 
 ## State
 
-The committed design is attempt 2. `signoff sim signoff/bhmix.toml noise` on its extracted netlists gives 13.13 dB (typ), 13.98 dB (slow), 12.45 dB (fast), 13.47 dB (slow_lowres) and 13.03 dB (fast_highres), so the row is met at every corner with 0.02 dB to spare at the slow corner. A further step of the same kind needs headroom that 1.08 V barely leaves: at the slow corner the lowest tail drain-source voltage is 0.122 V, and VB sits at 0.988 V, 92 mV below the supply, across the VB generator's pass device.
+The committed design is attempt 2 (commit 4b313fe). `signoff sim signoff/bhmix.toml noise` on its extracted netlists, in the work tree of that commit, gives 13.13 dB (typ), 13.98 dB (slow), 12.45 dB (fast), 13.47 dB (slow_lowres) and 13.03 dB (fast_highres), so the row is met at every corner with 0.02 dB to spare at the slow corner. A further step of the same kind needs headroom that 1.08 V barely leaves: at the slow corner the lowest tail drain-source voltage is 0.122 V, and VB sits at 0.988 V, 92 mV below the supply, across the VB generator's pass device.
 
 ## State after the referral to the transient gain
 
@@ -110,7 +110,7 @@ The layout was then redrawn in four steps: the tail and bleeder gate bars on two
 
 ## Attempt 6: bleeder degeneration and LO drive
 
-The bleeder source resistors were lengthened and the bench LO raised, each measured at slow on the R and C extraction (`signoff sim signoff/bhmix.toml noise --corner slow` and `conversion --corner slow`, before attempt 4):
+The bleeder source resistors were lengthened and the bench LO raised, each measured at slow on the R and C extraction of a copy of commit 7c6f40a with the change (`signoff sim signoff/bhmix.toml noise --corner slow` and `conversion --corner slow`, before attempt 4):
 
 | Step | NF at slow (dB) | gain (dB) | bleeder VSD (V) | offset at slow (mV) |
 |---|---|---|---|---|
