@@ -37,7 +37,7 @@ def main(argv=None):
         elif args.command == "check":
             sizes.load(args.sizes)
             print(f"{args.sizes}: ok")
-    except sizes.SizesError as error:
+    except (sizes.SizesError, netlist.NetlistError) as error:
         print(f"irismixsizer: error: {error}", file=sys.stderr)
         return 2
     return 0

@@ -13,6 +13,10 @@ BENCHES = ("conversion", "twotone", "startup")
 RAMP = 2.5e-9
 
 
+class NetlistError(ValueError):
+    pass
+
+
 def environment():
     return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                               keep_trailing_newline=True)
@@ -59,7 +63,12 @@ def render(sizes_path, out_dir):
             texts.append((path, env.get_template(template).render(values)))
         except jinja2.UndefinedError as error:
             raise sizes_module.SizesError(f"{template}: {error.message}") from error
+    if out_dir.exists() and not out_dir.is_dir():
+        raise NetlistError(f"{out_dir}: the output folder is a file")
     for path, text in texts:
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
+        try:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(text, encoding="utf-8")
+        except OSError as error:
+            raise NetlistError(f"{out_dir}: cannot write {path} ({error.strerror or error})") from None
     return [path for path, _ in texts]

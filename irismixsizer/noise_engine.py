@@ -362,14 +362,51 @@ def kit_base_resistance(units, corner="hbt_typ", kit=None):
     return total / units
 
 
+# command line
+
+class UsageError(NoiseEngineError):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    """An argument parser that reports a bad argument in one line, without the usage text."""
+
+    def error(self, message):
+        raise UsageError(f"{self.prog.split()[-1]}: {message}")
+
+
+def positive_number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise argparse.ArgumentTypeError(f"{text!r} must be a positive finite number")
+    return value
+
+
+def positive_count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text!r} must be 1 or more")
+    return value
+
+
 def paper(argv):
-    parser = argparse.ArgumentParser(prog="irismixsizer.noise_engine paper")
-    parser.add_argument("--lo-peak-mv", type=float, required=True)
-    parser.add_argument("--current-ma", type=float, default=1.5)
-    parser.add_argument("--units", type=int, default=32)
+    parser = Parser(prog="irismixsizer.noise_engine paper")
+    parser.add_argument("--lo-peak-mv", type=positive_number, required=True)
+    parser.add_argument("--current-ma", type=positive_number, default=1.5)
+    parser.add_argument("--units", type=positive_count, default=32)
     args = parser.parse_args(argv)
     resistance = kit_base_resistance(args.units)
-    result = noise.paper_noise_figure(args.lo_peak_mv / 1e3, args.current_ma / 1e3, resistance)
+    try:
+        result = noise.paper_noise_figure(args.lo_peak_mv / 1e3, args.current_ma / 1e3, resistance)
+    except OverflowError:
+        raise NoiseEngineError(f"the paper's model overflows at --lo-peak-mv {args.lo_peak_mv:g} and "
+                               f"--current-ma {args.current_ma:g}") from None
     print(f"base_resistance_ohm = {resistance:.4f}")
     print(f"alpha = {args.lo_peak_mv / 1e3 / (2 * theory.thermal_voltage(noise.ROOM)):.4f}")
     for name in ("nf_one_sideband", "nf_dsb", "nf_dsb_signal_bands"):
@@ -428,8 +465,8 @@ def environment_paths():
 
 
 def bench(argv):
-    parser = argparse.ArgumentParser(prog="irismixsizer.noise_engine bench")
-    parser.add_argument("--phases", type=int, default=PHASES)
+    parser = Parser(prog="irismixsizer.noise_engine bench")
+    parser.add_argument("--phases", type=positive_count, default=PHASES)
     args = parser.parse_args(argv)
     header, netlist, folder = environment_paths()
     result, _ = analyse(folder, header, netlist, *bench_levels(), args.phases)
@@ -446,7 +483,10 @@ def main(argv=None):
         return 2
     try:
         return commands[argv[0]](argv[1:])
-    except (NoiseEngineError, SpiceError, measure.MeasureError, frozen.FrozenError) as error:
+    except UsageError as error:
+        print(f"irismixsizer.noise_engine: {error}", file=sys.stderr)
+        return 2
+    except (NoiseEngineError, noise.NoiseError, SpiceError, measure.MeasureError, frozen.FrozenError) as error:
         print(f"irismixsizer.noise_engine: {error}", file=sys.stderr)
         return 1
 

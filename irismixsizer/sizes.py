@@ -92,9 +92,15 @@ def check(data, where="sizes"):
 def load(path):
     path = Path(path)
     try:
-        text = path.read_text()
+        raw = path.read_bytes()
     except OSError as error:
         raise SizesError(f"{path}: cannot read ({error.strerror})") from error
+    try:
+        text = raw.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = raw[:error.start].count(b"\n") + 1
+        raise SizesError(f"{path}: not UTF-8 text (byte 0x{raw[error.start]:02x} on line {line}); "
+                         f"TOML files must be UTF-8") from None
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:

@@ -1,5 +1,7 @@
 import math
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -279,6 +281,55 @@ def test_bench_fails_on_a_missing_netlist(monkeypatch, tmp_path):
 
 def test_unknown_command_fails():
     assert noise_engine.main(["nothing"]) == 2
+
+
+def paper(*arguments):
+    done = subprocess.run([sys.executable, "-m", "irismixsizer.noise_engine", "paper", *arguments],
+                          cwd=Path(__file__).resolve().parent.parent, capture_output=True, text=True)
+    assert "Traceback" not in done.stderr
+    return done
+
+
+@pytest.mark.parametrize("arguments, named", [
+    (["--lo-peak-mv", "0"], "--lo-peak-mv: '0'"),
+    (["--lo-peak-mv", "-100"], "--lo-peak-mv: '-100'"),
+    (["--lo-peak-mv", "nan"], "--lo-peak-mv: 'nan'"),
+    (["--lo-peak-mv", "inf"], "--lo-peak-mv: 'inf'"),
+    (["--lo-peak-mv", "high"], "--lo-peak-mv: 'high'"),
+    (["--lo-peak-mv", "100", "--current-ma", "0"], "--current-ma: '0'"),
+    (["--lo-peak-mv", "100", "--units", "0"], "--units: '0'"),
+    (["--lo-peak-mv", "100", "--units", "2.5"], "--units: '2.5'"),
+    ([], "--lo-peak-mv"),
+])
+def test_paper_refuses_a_bad_argument_in_one_line(arguments, named):
+    done = paper(*arguments)
+    assert done.returncode == 2
+    lines = done.stderr.strip().splitlines()
+    assert len(lines) == 1 and named in lines[0], done.stderr
+    assert done.stdout == ""
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--lo-peak-mv", "1e308"], "folding sum"),
+    (["--lo-peak-mv", "100", "--current-ma", "1e300"], "overflows at --lo-peak-mv 100 and --current-ma 1e+300"),
+])
+def test_paper_reports_a_model_failure_in_one_line(arguments, message):
+    done = paper(*arguments)
+    assert done.returncode == 1
+    lines = done.stderr.strip().splitlines()
+    assert len(lines) == 1 and message in lines[0], done.stderr
+
+
+def test_paper_runs_at_the_smallest_values_it_takes():
+    done = paper("--lo-peak-mv", "1e-3", "--current-ma", "1e-3", "--units", "1")
+    assert done.returncode == 0, done.stderr
+    assert "nf_dsb_db = " in done.stdout
+
+
+def test_bench_refuses_a_bad_phase_count_in_one_line(capsys):
+    assert noise_engine.main(["bench", "--phases", "0"]) == 2
+    err = capsys.readouterr().err
+    assert len(err.strip().splitlines()) == 1 and "--phases: '0'" in err
 
 
 # ideal linear time-varying cell through ngspice

@@ -1,4 +1,6 @@
 import copy
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -111,3 +113,56 @@ def test_mirror_ratio_must_be_whole(section):
     data[section]["ref_w_um"] = 9.0
     with pytest.raises(sizes.SizesError, match="whole mirror ratio"):
         sizes.check(data)
+
+
+# a bad input on the command line gives one line that names it
+
+def run(*arguments):
+    done = subprocess.run([sys.executable, "-m", "irismixsizer.cli", *map(str, arguments)], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert "Traceback" not in done.stderr
+    lines = done.stderr.strip().splitlines()
+    assert len(lines) == 1, done.stderr
+    return done.returncode, lines[0]
+
+
+@pytest.mark.parametrize("command", ["check", "netlist"])
+def test_a_latin1_sizes_file_is_named(tmp_path, command):
+    case = CASES / "latin1_made_by.toml"
+    extra = ["--out", tmp_path] if command == "netlist" else []
+    code, line = run(command, case, *extra)
+    assert code == 2
+    assert str(case) in line and "not UTF-8" in line and "line 2" in line
+    assert not list(tmp_path.rglob("*.sp*"))
+
+
+def test_the_latin1_case_differs_only_in_its_encoding():
+    text = (CASES / "latin1_made_by.toml").read_bytes().decode("latin-1")
+    assert sizes.check(tomllib.loads(text))["made_by"] == "first cut, r\u00e9vision 2"
+
+
+def test_an_out_path_that_is_a_file_is_named(tmp_path):
+    target = tmp_path / "build"
+    target.write_text("")
+    code, line = run("netlist", SIZES, "--out", target)
+    assert code == 2
+    assert f"{target}: the output folder is a file" in line
+
+
+def test_an_out_path_that_cannot_be_made_is_named(tmp_path):
+    (tmp_path / "file").write_text("")
+    target = tmp_path / "file" / "build"
+    code, line = run("netlist", SIZES, "--out", target)
+    assert code == 2
+    assert str(target) in line and "cannot write" in line and "Not a directory" in line
+
+
+def test_an_out_path_that_refuses_writes_is_named(tmp_path, monkeypatch, capsys):
+    def refuse(self, *arguments, **options):
+        raise PermissionError(13, "Permission denied", str(self))
+
+    monkeypatch.setattr(Path, "write_text", refuse)
+    assert cli.main(["netlist", str(SIZES), "--out", str(tmp_path / "build")]) == 2
+    err = capsys.readouterr().err
+    assert len(err.strip().splitlines()) == 1
+    assert f"{tmp_path / 'build'}: cannot write" in err and "Permission denied" in err
