@@ -39,6 +39,8 @@ The start-up branch senses NTAIL. A small NMOS on NTAIL holds the start-up gate 
 
 Every MOS finger is 10 µm wide or less, and the sizes schema refuses wider ones. A probe of the kit's sg13_lv models at fixed bias showed that a single finger does not scale with its width above about 10 µm: a 55 µm PMOS finger carried 1.2 times the current of a 5 µm one, and a 40 µm NMOS finger 6 times that of a 10 µm one. An attempt with 40 µm fingers to cut simulation time put every corner into a wrong bias state.
 
+The sizes schema (`irismixsizer/sizes.py`, which cites the kit's rule or file for each limit) holds every entry to a range. Sizes stay within the kit's drawing limits: MOS lengths of 0.13 to 10 µm and up to 100 fingers, rppd widths and lengths of 0.5 µm to 1 mm, square cmim units of 1.145 to 73 µm with no more than 174 800 µm² of MIM in all, and the npn13G2 emitter of 0.9 × 0.07 µm with 1 to 10 emitters. The pair array stops at what the layout script draws (32 units of each pair in four rows), and the VB decoupling must split evenly between the two RT ends. The bench LO (0.70 V) may be 2 mV to 1.42 V open-circuit and the RF gain tone (2 mV) 1 µV to 2 V. The upper ends keep the swing at a base, even at the +3 dB LO step and with the whole pin voltage coupled through, under the least emitter-base breakdown of npn13G2 (BVEBO 1.0 V in the kit's process specification).
+
 The VB generator keeps the lowest emitter voltage of the pairs at the target. The replica unit runs at the full tail current of one unit (IQ / 32), which is the current of a conducting unit at the LO trough, and its emitter is compared with a target voltage made by the reference current in an rppd resistor. The amplifier is a PMOS pair with a diode load, whose current is mirrored into a PMOS diode that drives the pass device as a current mirror. Every node of the loop other than VB is at low impedance, so the VB decoupling sets the dominant pole. An earlier version with a two-stage amplifier driving the pass gate from a high-impedance node oscillated at about 1.7 MHz with ±45 mV on VB after a supply ramp. The sink sets the pass device's minimum current, so that its leakage at the fast corner cannot lift VB.
 
 VB must also be a low impedance at the LO frequency, because the LO current of both pairs returns through RT into VB. With 5.4 pF of decoupling, VB moved with the LO and LOA reached twice the intended swing. The 25 pF now fitted is about 5 Ω at 1.2 GHz. It is drawn as four 65 µm MIM units, two of them at the VB end of each RT, so that the LO current of each pair returns to VSS next to its own RT.
