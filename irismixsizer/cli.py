@@ -13,7 +13,8 @@ def main(argv=None):
     check = commands.add_parser("check", help="check a sizes file against the schema")
     check.add_argument("sizes", nargs="?", default="design/bhmix.sizes.toml")
     theory = commands.add_parser("theory", help="print the paper's analysis by two routes and plot its figures")
-    theory.add_argument("--figures", default="doc/figures", help="folder for the plots and tables")
+    theory.add_argument("--figures", default="build/figures",
+                        help="folder for the plots and tables (the committed ones are in doc/figures)")
     theory.add_argument("--no-figures", action="store_true", help="print only and write no files")
     cross = commands.add_parser("crosscheck", help="compare bench figures of a signoff run with second routes")
     cross.add_argument("--run", default="build/signoff/bhmix", help="a signoff run folder")

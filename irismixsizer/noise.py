@@ -9,7 +9,7 @@ from .theory import BOLTZMANN, CHARGE, TheoryError
 
 ROOM = 300.15
 SECTION_TOLERANCE = 1e-5
-HARMONIC_LIMIT = 4096
+HARMONIC_LIMIT = theory.HARMONIC_LIMIT
 
 
 class NoiseError(TheoryError):
@@ -21,6 +21,26 @@ def number(name, value, positive=False):
         return theory.number(name, value, positive=positive)
     except TheoryError as error:
         raise NoiseError(str(error)) from None
+
+
+def alpha_value(alpha):
+    """alpha inside theory.ALPHA_RANGE, or NoiseError."""
+    try:
+        return theory.alpha_value(alpha)
+    except TheoryError as error:
+        raise NoiseError(str(error)) from None
+
+
+def lo_amplitude_value(lo_amplitude, temperature, name="lo_amplitude"):
+    """An LO amplitude in volts whose alpha at the temperature lies in theory.ALPHA_RANGE, or NoiseError."""
+    amplitude = number(name, lo_amplitude, positive=True)
+    scale = 2 * theory.thermal_voltage(number("temperature", temperature, positive=True))
+    low, high = theory.ALPHA_RANGE
+    if not low <= amplitude / scale <= high:
+        raise NoiseError(f"{name} = {lo_amplitude!r} V is alpha = {amplitude / scale:.4g} at {temperature:g} K, "
+                         f"outside {low:g} to {high:g}, the range of alpha "
+                         f"({low * scale * 1e3:.3g} mV to {high * scale:.3g} V)")
+    return amplitude
 
 
 def half_argument(v_lo, temperature):
@@ -71,10 +91,13 @@ def fourier_coefficients(envelope, alpha, count):
     """c_0 to c_{count-1} of equation (A.6) for the envelope at x = alpha cos(theta).
 
     envelope takes the normalised LO x = v_lo / 2 V_T. The envelope must be even in theta,
-    as every envelope of an LO of the form alpha cos(theta) is, so c_-n = c_n.
+    as every envelope of an LO of the form alpha cos(theta) is, so c_-n = c_n. alpha lies
+    in theory.ALPHA_RANGE, as for every function here that takes alpha, and count is at
+    most HARMONIC_LIMIT + 1.
     """
-    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
-        raise NoiseError(f"count = {count!r} must be a whole number of one or more")
+    alpha = alpha_value(alpha)
+    if isinstance(count, bool) or not isinstance(count, int) or not 1 <= count <= HARMONIC_LIMIT + 1:
+        raise NoiseError(f"count = {count!r} must be a whole number from 1 to {HARMONIC_LIMIT + 1}")
     return theory.cosine_averages(envelope, alpha, range(count))
 
 
@@ -83,9 +106,10 @@ def folding_sum(envelope, alpha, tolerance=SECTION_TOLERANCE):
 
     The sum runs over n = 0, +-1, +-2 and on, and stops when the last two harmonics
     added less than tolerance of the sum (Section 3.5). Two harmonics are used because
-    an envelope that is even in the LO voltage has no odd harmonics.
+    an envelope that is even in the LO voltage has no odd harmonics. alpha in
+    theory.ALPHA_RANGE, and at most HARMONIC_LIMIT harmonics.
     """
-    alpha = number("alpha", alpha, positive=True)
+    alpha = alpha_value(alpha)
     tolerance = number("tolerance", tolerance, positive=True)
     count = 32 + 8 * math.ceil(alpha)
     while count <= HARMONIC_LIMIT:
@@ -105,8 +129,11 @@ def folding_sum(envelope, alpha, tolerance=SECTION_TOLERANCE):
 
 
 def mean_square(envelope, alpha):
-    """Mean of the squared envelope over one period, the full sum of equation (A.9) by Parseval."""
-    alpha = number("alpha", alpha, positive=True)
+    """Mean of the squared envelope over one period, the full sum of equation (A.9) by Parseval.
+
+    alpha in theory.ALPHA_RANGE.
+    """
+    alpha = alpha_value(alpha)
     return float(theory.cosine_averages(lambda x: envelope(x) ** 2, alpha, [0])[0])
 
 
@@ -114,7 +141,11 @@ def mean_square(envelope, alpha):
 
 @lru_cache(maxsize=4096)
 def paper_universal_shot(lo_amplitude, current_gain, temperature, tolerance):
-    """Folded shot noise for I_Q = 1 A, and the last harmonic. The density scales with I_Q."""
+    """Folded shot noise for I_Q = 1 A, and the last harmonic. The density scales with I_Q.
+
+    lo_amplitude within theory.ALPHA_RANGE at the temperature.
+    """
+    lo_amplitude = lo_amplitude_value(lo_amplitude, temperature)
     scale = 2 * theory.thermal_voltage(temperature)
     return folding_sum(lambda x: paper_shot_envelope(x * scale, 1.0, current_gain, temperature),
                        lo_amplitude / scale, tolerance)
@@ -122,7 +153,11 @@ def paper_universal_shot(lo_amplitude, current_gain, temperature, tolerance):
 
 @lru_cache(maxsize=4096)
 def paper_universal_base_resistance(lo_amplitude, temperature, tolerance):
-    """Folded base-resistance noise for I_Q = 1 A and r_b = 1 ohm. The density scales with I_Q^2 r_b."""
+    """Folded base-resistance noise for I_Q = 1 A and r_b = 1 ohm. The density scales with I_Q^2 r_b.
+
+    lo_amplitude within theory.ALPHA_RANGE at the temperature.
+    """
+    lo_amplitude = lo_amplitude_value(lo_amplitude, temperature)
     scale = 2 * theory.thermal_voltage(temperature)
     return folding_sum(lambda x: paper_base_resistance_envelope(x * scale, 1.0, 1.0, temperature),
                        lo_amplitude / scale, tolerance)
@@ -130,7 +165,11 @@ def paper_universal_base_resistance(lo_amplitude, temperature, tolerance):
 
 @lru_cache(maxsize=4096)
 def universal_transconductance(lo_amplitude, temperature, tolerance):
-    """Folded sech^2(v_lo / 2 V_T), the transconductance envelope over I_Q / 2 V_T."""
+    """Folded sech^2(v_lo / 2 V_T), the transconductance envelope over I_Q / 2 V_T.
+
+    lo_amplitude within theory.ALPHA_RANGE at the temperature.
+    """
+    lo_amplitude = lo_amplitude_value(lo_amplitude, temperature)
     scale = 2 * theory.thermal_voltage(temperature)
     return folding_sum(lambda x: sech(x) ** 2, lo_amplitude / scale, tolerance)[0]
 
@@ -140,13 +179,14 @@ def paper_output_noise(lo_amplitude, quiescent_current, base_resistance, current
     """Output noise densities in A^2/Hz of each source and their total, folded by equation (A.9).
 
     The folded shot and base-resistance noise are taken from the universal curves of
-    Section 3.5, which scale with I_Q and with I_Q^2 r_b.
+    Section 3.5, which scale with I_Q and with I_Q^2 r_b. lo_amplitude within
+    theory.ALPHA_RANGE at the temperature.
     """
-    amplitude = number("lo_amplitude", lo_amplitude, positive=True)
+    temperature = number("temperature", temperature, positive=True)
+    amplitude = lo_amplitude_value(lo_amplitude, temperature)
     current = number("quiescent_current", quiescent_current, positive=True)
     resistance = number("base_resistance", base_resistance, positive=True)
     gain = number("current_gain", current_gain, positive=True)
-    temperature = number("temperature", temperature, positive=True)
     tolerance = number("tolerance", tolerance, positive=True)
     shot, shot_harmonics = paper_universal_shot(amplitude, gain, temperature, tolerance)
     thermal, thermal_harmonics = paper_universal_base_resistance(amplitude, temperature, tolerance)
@@ -161,14 +201,17 @@ def paper_output_noise(lo_amplitude, quiescent_current, base_resistance, current
 
 
 def conversion_transconductance(lo_amplitude, quiescent_current, temperature=ROOM):
-    """|eta| I_Q / 2 V_T, the baseband current over the RF voltage."""
-    scale = 2 * theory.thermal_voltage(temperature)
-    alpha = number("lo_amplitude", lo_amplitude, positive=True) / scale
+    """|eta| I_Q / 2 V_T, the baseband current over the RF voltage.
+
+    lo_amplitude within theory.ALPHA_RANGE at the temperature.
+    """
+    scale = 2 * theory.thermal_voltage(number("temperature", temperature, positive=True))
+    alpha = lo_amplitude_value(lo_amplitude, temperature) / scale
     return abs(theory.conversion_gain(alpha)) * number("quiescent_current", quiescent_current, positive=True) / scale
 
 
 def paper_equivalent_input_noise(output_density, lo_amplitude, quiescent_current, temperature=ROOM):
-    """V_neq^2 of equation (32) in V^2/Hz."""
+    """V_neq^2 of equation (32) in V^2/Hz. lo_amplitude within theory.ALPHA_RANGE at the temperature."""
     density = number("output_density", output_density)
     if density < 0:
         raise NoiseError(f"output_density = {output_density!r} must not be negative")
@@ -192,7 +235,8 @@ def nf_dsb(added_density, lo_amplitude, quiescent_current, source_resistance=50.
     source_bands "all" folds the source's white noise through every harmonic of the
     transconductance envelope, and the part outside the two signal sidebands counts as
     added noise. "signal" puts the source's noise in the two signal sidebands only, as
-    when a network ahead of the pair removes it elsewhere.
+    when a network ahead of the pair removes it elsewhere. lo_amplitude within theory.ALPHA_RANGE
+    at the temperature.
     """
     density = number("added_density", added_density)
     if density < 0:
@@ -213,7 +257,10 @@ def nf_dsb(added_density, lo_amplitude, quiescent_current, source_resistance=50.
 
 def paper_noise_figure(lo_amplitude, quiescent_current, base_resistance, source_resistance=50.0,
                        current_gain=100.0, tail_density=0.0, temperature=ROOM):
-    """V_neq and NF of the paper's model at one LO amplitude, in both definitions."""
+    """V_neq and NF of the paper's model at one LO amplitude, in both definitions.
+
+    lo_amplitude within theory.ALPHA_RANGE at the temperature.
+    """
     noise = paper_output_noise(lo_amplitude, quiescent_current, base_resistance, current_gain,
                                tail_density, temperature)
     equivalent = paper_equivalent_input_noise(noise["total"], lo_amplitude, quiescent_current, temperature)
@@ -228,9 +275,13 @@ def paper_noise_figure(lo_amplitude, quiescent_current, base_resistance, source_
 
 
 def paper_least_nf(quiescent_current, base_resistance, low=0.05, high=0.5, points=19, **options):
-    """LO amplitude in volts of the least NF of equation (33) inside [low, high], and that NF."""
-    low = number("low", low, positive=True)
-    high = number("high", high, positive=True)
+    """LO amplitude in volts of the least NF of equation (33) inside [low, high], and that NF.
+
+    low and high within theory.ALPHA_RANGE at the temperature.
+    """
+    temperature = options.get("temperature", ROOM)
+    low = lo_amplitude_value(low, temperature, "low")
+    high = lo_amplitude_value(high, temperature, "high")
     if high <= low:
         raise NoiseError(f"high = {high!r} must be above low = {low!r}")
 

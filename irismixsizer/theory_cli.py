@@ -1,6 +1,8 @@
 import datetime
 import math
+import subprocess
 import sys
+import tempfile
 import time
 from pathlib import Path
 
@@ -20,6 +22,35 @@ NOISE_CURRENTS = (0.1e-3, 0.5e-3, 1e-3, 2e-3, 5e-3)
 BASE_RESISTANCE = 50.0
 SAMPLES = 1024
 TABLE_ALPHAS = (0.1, 0.3, 0.5, 1.0, 1.5, 1.93, 2.0, 2.1, 2.5, 3.0, 5.0, 7.0, 10.0)
+
+
+class FiguresError(Exception):
+    pass
+
+
+def source_commit(folder=Path(__file__).resolve().parent):
+    """The commit of the git tree that holds folder, and whether that tree has uncommitted changes."""
+    try:
+        head = subprocess.run(["git", "-C", str(folder), "rev-parse", "--short", "HEAD"],
+                              capture_output=True, text=True)
+        status = subprocess.run(["git", "-C", str(folder), "status", "--porcelain"], capture_output=True, text=True)
+    except OSError:
+        return "not a git checkout"
+    if head.returncode or status.returncode or not head.stdout.strip():
+        return "not a git checkout"
+    commit = f"commit {head.stdout.strip()}"
+    return f"{commit} with uncommitted changes" if status.stdout.strip() else commit
+
+
+def writable_folder(folder):
+    """Create folder and write a scratch file in it, or FiguresError naming the folder."""
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        with tempfile.TemporaryFile(dir=folder):
+            pass
+    except OSError as error:
+        raise FiguresError(f"cannot write the figures to {folder}: {error.strerror or error}") from None
+    return folder
 
 
 def per_call(function, *args, repeat):
@@ -170,9 +201,12 @@ def curves_table():
 
 
 def write_table(path, frame, made_by):
-    with open(path, "w") as handle:
-        handle.write(f"# {made_by}\n")
-        frame.to_csv(handle, index=False, float_format="%.9g")
+    try:
+        with open(path, "w") as handle:
+            handle.write(f"# {made_by}\n")
+            frame.to_csv(handle, index=False, float_format="%.9g")
+    except OSError as error:
+        raise FiguresError(f"cannot write {path}: {error.strerror or error}") from None
 
 
 def write_figures(folder, made_by, rows, peak):
@@ -182,7 +216,7 @@ def write_figures(folder, made_by, rows, peak):
     import pandas
     from matplotlib import pyplot
 
-    folder.mkdir(parents=True, exist_ok=True)
+    writable_folder(folder)
     written = []
 
     def save(figure, name, title, place):
@@ -194,8 +228,12 @@ def write_figures(folder, made_by, rows, peak):
         figure.text(0.01, 0.01, made_by, fontsize=6, color="0.35")
         figure.subplots_adjust(left=0.13, right=0.97, top=0.92, bottom=0.17)
         path = folder / name
-        figure.savefig(path, dpi=80, metadata={"Description": made_by})
-        pyplot.close(figure)
+        try:
+            figure.savefig(path, dpi=80, metadata={"Description": made_by})
+        except OSError as error:
+            raise FiguresError(f"cannot write {path}: {error.strerror or error}") from None
+        finally:
+            pyplot.close(figure)
         written.append(path)
 
     dense = np.geomspace(0.1, 10, 120)
@@ -327,7 +365,7 @@ def write_figures(folder, made_by, rows, peak):
 def run(args, argv):
     try:
         return report(args, argv)
-    except (theory.TheoryError, spectral.SpectralError) as error:
+    except (theory.TheoryError, spectral.SpectralError, FiguresError) as error:
         print(f"irismixsizer: error: {error}", file=sys.stderr)
         return 2
 
@@ -335,6 +373,11 @@ def run(args, argv):
 def report(args, argv):
     start = time.perf_counter()
     command = " ".join(["irismixsizer", *argv])
+    # the stamp is taken before any file is written, because the files may lie in the tree
+    if not args.no_figures:
+        folder = writable_folder(Path(args.figures))
+        stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+        made_by = f"made by `{command}`, {source_commit()}, on {stamp}, irismixsizer {__version__}"
     print(f"theory of \"{theory.PAPER}\"")
     factors = spectral.published_factors()
     print(f"sympy: equation (9) is {factors['equation 9']} times the delta^3 coefficient of tanh(x + delta), and "
@@ -349,10 +392,8 @@ def report(args, argv):
     print()
     timing_section()
     if not args.no_figures:
-        stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-        made_by = f"made by `{command}` on {stamp}, irismixsizer {__version__}"
         print()
-        for path in write_figures(Path(args.figures), made_by, rows, peak):
+        for path in write_figures(folder, made_by, rows, peak):
             print(f"wrote {path}")
     print()
     print(f"run time {time.perf_counter() - start:.2f} s after start-up, "

@@ -180,3 +180,105 @@ def test_least_nf_at_an_edge_fails(low, high):
 def test_bad_input_fails(call, name):
     with pytest.raises(noise.NoiseError, match=name):
         call()
+
+
+# ranges
+
+LOW, HIGH = theory.ALPHA_RANGE
+LOWEST, HIGHEST = LOW * SCALE, HIGH * SCALE
+
+AMPLITUDE_FUNCTIONS = {
+    "paper_noise_figure": lambda amplitude: noise.paper_noise_figure(amplitude, 2e-3, 50.0)["nf_one_sideband"],
+    "paper_output_noise": lambda amplitude: noise.paper_output_noise(amplitude, 2e-3, 50.0, tail_density=1e-22)["total"],
+    "conversion_transconductance": lambda amplitude: noise.conversion_transconductance(amplitude, 2e-3),
+    "paper_equivalent_input_noise": lambda amplitude: noise.paper_equivalent_input_noise(1e-22, amplitude, 2e-3),
+    "nf_dsb": lambda amplitude: noise.nf_dsb(1e-22, amplitude, 2e-3),
+    "paper_universal_shot": lambda amplitude: noise.paper_universal_shot(amplitude, 100.0, ROOM, 1e-5)[0],
+    "paper_universal_base_resistance": lambda amplitude: noise.paper_universal_base_resistance(amplitude, ROOM, 1e-5)[0],
+    "universal_transconductance": lambda amplitude: noise.universal_transconductance(amplitude, ROOM, 1e-5),
+}
+
+ALPHA_FUNCTIONS = {
+    "folding_sum": lambda alpha: noise.folding_sum(shot, alpha)[0],
+    "fourier_coefficients": lambda alpha: noise.fourier_coefficients(shot, alpha, 4)[0],
+    "mean_square": lambda alpha: noise.mean_square(shot, alpha),
+}
+
+
+def test_amplitude_range_in_volts():
+    assert LOWEST == pytest.approx(0.517e-3, rel=1e-3)
+    assert HIGHEST == pytest.approx(2.587, rel=1e-3)
+
+
+@pytest.mark.parametrize("name", AMPLITUDE_FUNCTIONS)
+@pytest.mark.parametrize("amplitude", [LOWEST * (1 + 1e-9), HIGHEST * (1 - 1e-9)])
+def test_lo_amplitude_just_inside_the_range(name, amplitude):
+    assert math.isfinite(AMPLITUDE_FUNCTIONS[name](amplitude))
+
+
+@pytest.mark.parametrize("name", AMPLITUDE_FUNCTIONS)
+@pytest.mark.parametrize("amplitude", [LOWEST * (1 - 1e-9), HIGHEST * (1 + 1e-9), 100.0])
+def test_lo_amplitude_just_past_the_range_fails(name, amplitude):
+    with pytest.raises(noise.NoiseError, match=rf"lo_amplitude = {amplitude!r} V is alpha = .* at 300.15 K, "
+                                               r"outside 0.01 to 50, the range of alpha \(0.517 mV to 2.59 V\)"):
+        AMPLITUDE_FUNCTIONS[name](amplitude)
+
+
+@pytest.mark.parametrize("name", AMPLITUDE_FUNCTIONS)
+@pytest.mark.parametrize("amplitude, message", [(math.inf, "not finite"), (math.nan, "not finite"),
+                                                ("0.1", "not a number")])
+def test_garbled_lo_amplitude_fails(name, amplitude, message):
+    with pytest.raises(noise.NoiseError, match=f"lo_amplitude = .* {message}"):
+        AMPLITUDE_FUNCTIONS[name](amplitude)
+
+
+def test_lo_amplitude_range_follows_the_temperature():
+    cold = 250.0
+    top = HIGH * 2 * theory.thermal_voltage(cold)
+    assert math.isfinite(noise.conversion_transconductance(top * (1 - 1e-9), 2e-3, cold))
+    with pytest.raises(noise.NoiseError, match="at 250 K"):
+        noise.conversion_transconductance(top * (1 + 1e-9), 2e-3, cold)
+
+
+@pytest.mark.parametrize("name", ALPHA_FUNCTIONS)
+@pytest.mark.parametrize("alpha", [LOW, HIGH])
+def test_alpha_just_inside_the_range(name, alpha):
+    assert math.isfinite(ALPHA_FUNCTIONS[name](alpha))
+
+
+@pytest.mark.parametrize("name", ALPHA_FUNCTIONS)
+@pytest.mark.parametrize("alpha", [LOW * (1 - 1e-9), HIGH * (1 + 1e-9), 1e4])
+def test_alpha_just_past_the_range_fails(name, alpha):
+    with pytest.raises(noise.NoiseError, match=rf"alpha = {alpha!r} is outside 0.01 to 50, the range of alpha"):
+        ALPHA_FUNCTIONS[name](alpha)
+
+
+@pytest.mark.parametrize("name", ALPHA_FUNCTIONS)
+@pytest.mark.parametrize("alpha, message", [(math.nan, "not finite"), ("1", "not a number")])
+def test_garbled_alpha_fails(name, alpha, message):
+    with pytest.raises(noise.NoiseError, match=f"alpha = .* {message}"):
+        ALPHA_FUNCTIONS[name](alpha)
+
+
+def test_least_nf_range_ends():
+    with pytest.raises(noise.NoiseError, match="low = .* outside 0.01 to 50"):
+        noise.paper_least_nf(2e-3, 50.0, LOWEST * (1 - 1e-9), 0.5)
+    with pytest.raises(noise.NoiseError, match="high = .* outside 0.01 to 50"):
+        noise.paper_least_nf(2e-3, 50.0, 0.05, HIGHEST * (1 + 1e-9))
+
+
+def test_harmonic_count_limit():
+    assert noise.fourier_coefficients(shot, 1.0, noise.HARMONIC_LIMIT + 1).size == noise.HARMONIC_LIMIT + 1
+    with pytest.raises(noise.NoiseError, match="count = 2050 must be a whole number from 1 to 2049"):
+        noise.fourier_coefficients(shot, 1.0, noise.HARMONIC_LIMIT + 2)
+
+
+def test_refused_call_computes_nothing(monkeypatch):
+    def computed(*args):
+        raise AssertionError("the quadrature ran before the arguments were checked")
+
+    monkeypatch.setattr(theory, "cosine_averages", computed)
+    for call in (lambda: noise.paper_noise_figure(100.0, 2e-3, 50.0), lambda: noise.folding_sum(shot, 1e4),
+                 lambda: noise.paper_least_nf(2e-3, 50.0, 0.05, 100.0)):
+        with pytest.raises(noise.NoiseError):
+            call()

@@ -1,5 +1,7 @@
 import ast
 import math
+import time
+import tracemalloc
 from pathlib import Path
 
 import numpy as np
@@ -9,7 +11,7 @@ from scipy import optimize
 
 from irismixsizer import spectral, theory
 
-ALPHAS = [0.1, 0.3, 0.5, 1.0, 1.5, 1.93, 2.0, 2.5, 3.0, 5.0, 7.0, 10.0]
+ALPHAS = [0.01, 0.1, 0.3, 0.5, 1.0, 1.5, 1.93, 2.0, 2.5, 3.0, 5.0, 7.0, 10.0, 50.0]
 GAMMAS = [0.001, 0.01, 0.05]
 
 # The quadrature and the FFT agree to rounding on eta and c0. The FFT's IM3 comes
@@ -79,11 +81,13 @@ def test_iip2_agrees(alpha, gamma):
 
 
 def zero_of_mean_f2_prime():
-    return optimize.brentq(lambda alpha: theory.a2_two_tone(alpha, 1.0), 1.0, 1.5, xtol=1e-12)
+    return optimize.brentq(lambda alpha: theory.cosine_average(theory.f2_prime_taylor, alpha, 0), 1.0, 1.5,
+                           xtol=1e-12)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="the first-order two-tone IIP2 is infinite where <f2'> = 0 (alpha = 1.3257), "
-                                       "while the exact IM2 is finite")
+@pytest.mark.xfail(strict=True, raises=(AssertionError, theory.TheoryError),
+                   reason="the first-order two-tone IIP2 is infinite where <f2'> = 0 (alpha = 1.3257), "
+                          "while the exact IM2 is finite, so the quadrature refuses it there")
 @pytest.mark.parametrize("gamma", GAMMAS)
 def test_iip2_agrees_at_the_zero_of_the_mean_slope(gamma):
     alpha = zero_of_mean_f2_prime()
@@ -178,3 +182,222 @@ def test_odd_sample_count_folds_the_same():
 def test_bad_samples_fail(samples, message):
     with pytest.raises(spectral.SpectralError, match=message):
         spectral.envelope_coefficients(samples)
+
+
+# ranges and memory
+
+LOW, HIGH = spectral.ALPHA_RANGE
+IM2_LOW, IM2_HIGH = spectral.IM2_OFFSETS
+
+ALPHA_FUNCTIONS = {
+    "conversion_gain": spectral.conversion_gain,
+    "one_tone_coefficients": lambda alpha: spectral.one_tone_coefficients(alpha)[0],
+    "two_tone_coefficients": lambda alpha: spectral.two_tone_coefficients(alpha)["im3"],
+    "a3_one_tone": spectral.a3_one_tone,
+    "a3_published": spectral.a3_published,
+    "a3_two_tone": spectral.a3_two_tone,
+    "iip3_published": spectral.iip3_published,
+    "iip3_two_tone": spectral.iip3_two_tone,
+    "a2_published": lambda alpha: spectral.a2_published(alpha, 0.01),
+    "iip2_published": lambda alpha: spectral.iip2_published(alpha, 0.01),
+    "iip2_two_tone": lambda alpha: spectral.iip2_two_tone(alpha, 0.01),
+    "dc_gain": spectral.dc_gain,
+    "self_mixing_dc_bench": lambda alpha: spectral.self_mixing_dc_bench(alpha, 0.01),
+    "self_mixing_dc_published": lambda alpha: spectral.self_mixing_dc_published(alpha, 0.01),
+    "self_mixing_beta_published": lambda alpha: spectral.self_mixing_beta_published(alpha, 0.01),
+    "self_mixing_beta_bench": lambda alpha: spectral.self_mixing_beta_bench(alpha, 0.01),
+    "one_tone_dc": lambda alpha: spectral.one_tone_dc(alpha, 0.0, [0.01])[0],
+    "two_tone_bins": lambda alpha: spectral.two_tone_bins(alpha, 0.0, [0.01], [1])[0, 0],
+}
+
+EXACT_GAMMA_FUNCTIONS = {
+    "conversion_gain": lambda gamma: spectral.conversion_gain(2.0, gamma),
+    "one_tone_coefficients": lambda gamma: spectral.one_tone_coefficients(2.0, gamma)[1],
+    "two_tone_coefficients": lambda gamma: spectral.two_tone_coefficients(2.0, gamma)["im2"],
+    "self_mixing_dc_bench": lambda gamma: spectral.self_mixing_dc_bench(2.0, gamma),
+    "self_mixing_beta_bench": lambda gamma: spectral.self_mixing_beta_bench(2.0, gamma),
+    "one_tone_dc": lambda gamma: spectral.one_tone_dc(2.0, gamma, [0.01])[0],
+    "two_tone_bins": lambda gamma: spectral.two_tone_bins(2.0, gamma, [0.01], [1])[0, 0],
+}
+
+IM2_FUNCTIONS = {
+    "a2_published": lambda gamma: spectral.a2_published(2.0, gamma),
+    "iip2_published": lambda gamma: spectral.iip2_published(2.0, gamma),
+    "iip2_two_tone": lambda gamma: spectral.iip2_two_tone(2.0, gamma),
+}
+
+FIRST_ORDER_FUNCTIONS = {
+    "self_mixing_dc_published": lambda gamma: spectral.self_mixing_dc_published(2.0, gamma),
+    "self_mixing_beta_published": lambda gamma: spectral.self_mixing_beta_published(2.0, gamma),
+}
+
+GAMMA_FUNCTIONS = {**EXACT_GAMMA_FUNCTIONS, **IM2_FUNCTIONS, **FIRST_ORDER_FUNCTIONS}
+
+
+@pytest.mark.parametrize("name", ALPHA_FUNCTIONS)
+@pytest.mark.parametrize("alpha", [LOW, HIGH])
+def test_alpha_just_inside_the_range(name, alpha):
+    assert math.isfinite(ALPHA_FUNCTIONS[name](alpha))
+
+
+@pytest.mark.parametrize("name", ALPHA_FUNCTIONS)
+@pytest.mark.parametrize("alpha", [LOW * (1 - 1e-9), HIGH * (1 + 1e-9), 1e6])
+def test_alpha_just_past_the_range_fails(name, alpha):
+    with pytest.raises(spectral.SpectralError, match=rf"alpha = {alpha!r} is outside 0.01 to 50, the range of alpha"):
+        ALPHA_FUNCTIONS[name](alpha)
+
+
+@pytest.mark.parametrize("name", ALPHA_FUNCTIONS)
+@pytest.mark.parametrize("alpha, message", [(math.nan, "not finite"), (math.inf, "not finite"),
+                                            ("2", "not a number"), ("two", "not a number")])
+def test_every_function_refuses_garbled_alpha(name, alpha, message):
+    with pytest.raises(spectral.SpectralError, match=f"alpha = .* {message}"):
+        ALPHA_FUNCTIONS[name](alpha)
+
+
+@pytest.mark.parametrize("name", EXACT_GAMMA_FUNCTIONS)
+@pytest.mark.parametrize("gamma", [-1.0, 0.0, 1.0])
+def test_exact_offset_just_inside_the_range(name, gamma):
+    assert math.isfinite(EXACT_GAMMA_FUNCTIONS[name](gamma))
+
+
+@pytest.mark.parametrize("name", EXACT_GAMMA_FUNCTIONS)
+@pytest.mark.parametrize("gamma", [-1.000000001, 1.000000001, 1000.0])
+def test_exact_offset_just_past_the_range_fails(name, gamma):
+    with pytest.raises(spectral.SpectralError, match=rf"gamma = {gamma!r} is outside -1 to 1, the range of gamma"):
+        EXACT_GAMMA_FUNCTIONS[name](gamma)
+
+
+@pytest.mark.parametrize("name", IM2_FUNCTIONS)
+@pytest.mark.parametrize("gamma", [-IM2_HIGH, -IM2_LOW, IM2_LOW, IM2_HIGH])
+def test_im2_offset_just_inside_the_range(name, gamma):
+    assert math.isfinite(IM2_FUNCTIONS[name](gamma))
+
+
+@pytest.mark.parametrize("name", IM2_FUNCTIONS)
+@pytest.mark.parametrize("gamma", [-IM2_HIGH * (1 + 1e-9), IM2_HIGH * (1 + 1e-9), -IM2_LOW * (1 - 1e-6),
+                                   IM2_LOW * (1 - 1e-6)])
+def test_im2_offset_just_past_the_range_fails(name, gamma):
+    with pytest.raises(spectral.SpectralError, match=rf"gamma = {gamma!r} is outside 0.0001 <= \|gamma\| <= 1, "
+                                                     "the range of the IM2 forms"):
+        IM2_FUNCTIONS[name](gamma)
+
+
+@pytest.mark.parametrize("name", FIRST_ORDER_FUNCTIONS)
+@pytest.mark.parametrize("gamma", [-spectral.FIRST_ORDER_LIMIT, 0.0, spectral.FIRST_ORDER_LIMIT])
+def test_first_order_offset_just_inside_the_range(name, gamma):
+    assert math.isfinite(FIRST_ORDER_FUNCTIONS[name](gamma))
+
+
+@pytest.mark.parametrize("name", FIRST_ORDER_FUNCTIONS)
+@pytest.mark.parametrize("gamma", [-spectral.FIRST_ORDER_LIMIT * (1 + 1e-9), spectral.FIRST_ORDER_LIMIT * (1 + 1e-9)])
+def test_first_order_offset_just_past_the_range_fails(name, gamma):
+    with pytest.raises(spectral.SpectralError, match=rf"gamma = {gamma!r} is outside -0.1 to 0.1, "
+                                                     "the range of the forms first order in gamma"):
+        FIRST_ORDER_FUNCTIONS[name](gamma)
+
+
+@pytest.mark.parametrize("name", GAMMA_FUNCTIONS)
+@pytest.mark.parametrize("gamma, message", [(math.nan, "not finite"), (-math.inf, "not finite"),
+                                            ("0.01", "not a number"), (None, "not a number")])
+def test_every_function_refuses_garbled_gamma(name, gamma, message):
+    with pytest.raises(spectral.SpectralError, match=f"gamma = .* {message}"):
+        GAMMA_FUNCTIONS[name](gamma)
+
+
+def test_im2_forms_refuse_no_offset():
+    for function in IM2_FUNCTIONS.values():
+        with pytest.raises(spectral.SpectralError, match="gamma = 0.0 must not be zero"):
+            function(0.0)
+
+
+def test_exact_iip2_at_unit_offset():
+    # the first-order quadrature gave 4.87 here and now refuses
+    assert spectral.iip2_two_tone(2.0, 1.0) == pytest.approx(3.5177188, rel=1e-7)
+    with pytest.raises(theory.TheoryError, match="gamma = 1.0 is outside"):
+        theory.iip2_two_tone(2.0, 1.0)
+
+
+@pytest.mark.parametrize("alpha", [LOW, 2.0, HIGH])
+@pytest.mark.parametrize("gamma", [-IM2_LOW, IM2_LOW])
+def test_im2_holds_at_the_smallest_offset(alpha, gamma):
+    exact = theory.exact_products(alpha, gamma)
+    assert spectral.iip2_two_tone(alpha, gamma) == pytest.approx(abs(exact["eta"] / exact["a2 two-tone"]), rel=1e-4)
+    assert spectral.iip2_published(alpha, gamma) == pytest.approx(abs(exact["eta"] / exact["a2 published"]), rel=1e-4)
+
+
+def test_sample_count_limit():
+    edge = math.pi / (2 * math.sinh(36 / (spectral.SAMPLE_LIMIT - 32)))
+    assert spectral.phase_count(edge * (1 - 1e-9)) == spectral.SAMPLE_LIMIT
+    with pytest.raises(spectral.SpectralError, match="more than SAMPLE_LIMIT = 2048"):
+        spectral.phase_count(edge * (1 + 1e-9))
+    widest = HIGH + spectral.OFFSET_LIMIT + 4 * spectral.SWEEP_TOP
+    assert spectral.phase_count(widest) <= spectral.SAMPLE_LIMIT
+    with pytest.raises(spectral.SpectralError, match="more than SAMPLE_LIMIT"):
+        spectral.one_tone_dc(2.0, 0.0, [100.0])
+    with pytest.raises(spectral.SpectralError, match="more than SAMPLE_LIMIT"):
+        spectral.two_tone_bins(2.0, 0.0, [100.0], [1])
+
+
+def test_level_limit():
+    levels = np.full(spectral.LEVEL_LIMIT, 0.01)
+    assert spectral.one_tone_dc(2.0, 0.0, levels).shape == (spectral.LEVEL_LIMIT,)
+    assert spectral.two_tone_bins(2.0, 0.0, levels, [1]).shape == (spectral.LEVEL_LIMIT, 1)
+    for bad, message in ((np.full(spectral.LEVEL_LIMIT + 1, 0.01), "1 to 21 values"), ([], "1 to 21 values"),
+                         ([[0.01]], "1 to 21 values"), ([0.01, math.nan], "finite")):
+        with pytest.raises(spectral.SpectralError, match=message):
+            spectral.one_tone_dc(2.0, 0.0, bad)
+        with pytest.raises(spectral.SpectralError, match=message):
+            spectral.two_tone_bins(2.0, 0.0, bad, [1])
+
+
+def test_envelope_sample_limit():
+    assert spectral.envelope_coefficients(np.ones(spectral.SAMPLE_LIMIT)).size == spectral.SAMPLE_LIMIT // 2 + 1
+    with pytest.raises(spectral.SpectralError, match="at most 2048"):
+        spectral.envelope_coefficients(np.ones(spectral.SAMPLE_LIMIT + 1))
+
+
+def test_tracemalloc_sees_numpy_arrays():
+    tracemalloc.start()
+    try:
+        np.ones(10**6).sum()
+        peak = tracemalloc.get_traced_memory()[1]
+    finally:
+        tracemalloc.stop()
+    assert peak >= 8e6
+
+
+@pytest.mark.parametrize("call", [
+    lambda: spectral.iip2_two_tone(HIGH, spectral.OFFSET_LIMIT),
+    lambda: spectral.iip3_two_tone(HIGH),
+    lambda: spectral.one_tone_coefficients(HIGH, -spectral.OFFSET_LIMIT),
+    lambda: spectral.dc_gain(HIGH),
+    lambda: spectral.one_tone_dc(1.0, 0.0, np.full(spectral.LEVEL_LIMIT, 43.0)),
+    lambda: spectral.two_tone_bins(1.0, 0.0, np.full(spectral.LEVEL_LIMIT, 21.0), [1]),
+])
+def test_memory_is_bounded_by_the_sample_count(call):
+    tracemalloc.start()
+    try:
+        call()
+        peak = tracemalloc.get_traced_memory()[1]
+    finally:
+        tracemalloc.stop()
+    assert peak < 8e6
+
+
+REFUSED = [lambda: spectral.iip3_two_tone(1e6), lambda: spectral.conversion_gain(1e6),
+           lambda: spectral.iip2_two_tone(2.0, 1000.0), lambda: spectral.self_mixing_beta_bench(2.0, 1000.0),
+           lambda: spectral.one_tone_dc(2.0, 0.0, [1e6]), lambda: spectral.two_tone_bins(1e6, 0.0, [0.01], [1]),
+           lambda: spectral.gain_peak(1.0, 1e4)]
+
+
+@pytest.mark.parametrize("call", REFUSED)
+def test_refused_call_computes_nothing(call, monkeypatch):
+    def computed(*args, **options):
+        raise AssertionError("an FFT ran before the arguments were checked")
+
+    monkeypatch.setattr(spectral.np.fft, "rfft", computed)
+    start = time.perf_counter()
+    with pytest.raises(spectral.SpectralError):
+        call()
+    assert time.perf_counter() - start < 0.5

@@ -1,8 +1,9 @@
 import math
+import time
 
 import numpy as np
 import pytest
-from scipy import integrate
+from scipy import integrate, optimize
 
 from irismixsizer import theory
 
@@ -56,7 +57,7 @@ def test_equation_16_as_printed_has_no_mean():
     assert theory.self_mixing_dc_published(3.0, 0.01) == pytest.approx(0.01 * theory.dc_gain(3.0))
 
 
-@pytest.mark.parametrize("alpha", [0.1, 1.0, 1.93, 5.0, 10.0, 20.0])
+@pytest.mark.parametrize("alpha", [0.01, 0.1, 1.0, 1.93, 5.0, 10.0, 20.0, 50.0])
 @pytest.mark.parametrize("harmonic", [0, 2, 6])
 def test_quadrature_against_adaptive_quad(alpha, harmonic):
     for function in (theory.f1, theory.f3_published, theory.f2_prime_published):
@@ -175,8 +176,11 @@ def test_bad_gamma_fails(function, gamma, message):
 
 
 def test_just_inside_the_limits():
-    assert theory.conversion_gain(1e-6) == pytest.approx(-0.25e-12, rel=1e-9)
-    assert theory.iip2_two_tone(2.0, 1e-9) == pytest.approx(4.8666068e9, rel=1e-7)
+    low, high = theory.ALPHA_RANGE
+    series = -low**2 / 4 + low**4 / 6 - 17 * low**6 / 192
+    assert theory.conversion_gain(low) == pytest.approx(series, rel=1e-9, abs=0)
+    assert theory.conversion_gain(high) == pytest.approx(-2 / (math.pi * high), rel=2e-3, abs=0)
+    assert theory.iip2_two_tone(2.0, 1e-9) == pytest.approx(4.8666068e9, rel=1e-7, abs=0)
 
 
 @pytest.mark.parametrize("function", [theory.iip2_published, theory.iip2_two_tone])
@@ -197,3 +201,219 @@ def test_bad_levels_fail():
 def test_numpy_numbers_are_accepted():
     assert theory.conversion_gain(np.float64(2.0)) == theory.conversion_gain(2.0)
     assert theory.iip2_two_tone(np.int64(2), np.float32(0.01)) == pytest.approx(486.66, abs=0.01)
+
+
+# ranges
+
+LOW, HIGH = theory.ALPHA_RANGE
+FIRST_LOW, FIRST_HIGH = theory.FIRST_ORDER_OFFSETS
+
+ALPHA_FUNCTIONS = {
+    "conversion_gain": theory.conversion_gain,
+    "dc_gain": theory.dc_gain,
+    "c32_published": theory.c32_published,
+    "c36_published": theory.c36_published,
+    "a3_published": theory.a3_published,
+    "a3_two_tone": theory.a3_two_tone,
+    "iip3_published": theory.iip3_published,
+    "iip3_two_tone": theory.iip3_two_tone,
+    "iip3_limiter_published": theory.iip3_limiter_published,
+    "iip3_limiter_two_tone": theory.iip3_limiter_two_tone,
+    "cosine_average": lambda alpha: theory.cosine_average(theory.f1, alpha, 2),
+    "cosine_averages": lambda alpha: theory.cosine_averages(theory.f1, alpha, [0, 2])[1],
+    "exact_products": lambda alpha: theory.exact_products(alpha, 0.01)["eta"],
+    "a2_published": lambda alpha: theory.a2_published(alpha, 0.01),
+    "a2_two_tone": lambda alpha: theory.a2_two_tone(alpha, 0.01),
+    "iip2_published": lambda alpha: theory.iip2_published(alpha, 0.01),
+    "iip2_two_tone": lambda alpha: theory.iip2_two_tone(alpha, 0.01),
+    "self_mixing_dc_published": lambda alpha: theory.self_mixing_dc_published(alpha, 0.01),
+    "self_mixing_dc_bench": lambda alpha: theory.self_mixing_dc_bench(alpha, 0.01),
+    "self_mixing_beta_published": lambda alpha: theory.self_mixing_beta_published(alpha, 0.01),
+    "self_mixing_beta_bench": lambda alpha: theory.self_mixing_beta_bench(alpha, 0.01),
+}
+
+EXACT_GAMMA_FUNCTIONS = {
+    "cosine_average": lambda gamma: theory.cosine_average(theory.f0, 2.0, 0, gamma),
+    "cosine_averages": lambda gamma: theory.cosine_averages(theory.f1, 2.0, [2], gamma)[0],
+    "exact_products": lambda gamma: theory.exact_products(2.0, gamma)["a2 two-tone"],
+    "self_mixing_dc_bench": lambda gamma: theory.self_mixing_dc_bench(2.0, gamma),
+    "self_mixing_beta_bench": lambda gamma: theory.self_mixing_beta_bench(2.0, gamma),
+}
+
+FIRST_ORDER_FUNCTIONS = {
+    "a2_published": lambda gamma: theory.a2_published(2.0, gamma),
+    "a2_two_tone": lambda gamma: theory.a2_two_tone(2.0, gamma),
+    "iip2_published": lambda gamma: theory.iip2_published(2.0, gamma),
+    "iip2_two_tone": lambda gamma: theory.iip2_two_tone(2.0, gamma),
+    "self_mixing_dc_published": lambda gamma: theory.self_mixing_dc_published(2.0, gamma),
+    "self_mixing_beta_published": lambda gamma: theory.self_mixing_beta_published(2.0, gamma),
+}
+
+
+@pytest.mark.parametrize("name", ALPHA_FUNCTIONS)
+@pytest.mark.parametrize("alpha", [LOW, LOW * (1 + 1e-9), HIGH * (1 - 1e-9), HIGH])
+def test_alpha_just_inside_the_range(name, alpha):
+    assert math.isfinite(ALPHA_FUNCTIONS[name](alpha))
+
+
+@pytest.mark.parametrize("name", ALPHA_FUNCTIONS)
+@pytest.mark.parametrize("alpha", [LOW * (1 - 1e-9), HIGH * (1 + 1e-9), 1e3, 1e6])
+def test_alpha_just_past_the_range_fails(name, alpha):
+    with pytest.raises(theory.TheoryError, match=rf"alpha = {alpha!r} is outside 0.01 to 50, the range of alpha"):
+        ALPHA_FUNCTIONS[name](alpha)
+
+
+@pytest.mark.parametrize("name", ALPHA_FUNCTIONS)
+@pytest.mark.parametrize("alpha, message", [(math.nan, "not finite"), (math.inf, "not finite"),
+                                            (-math.inf, "not finite"), ("2", "not a number"),
+                                            ("two", "not a number"), (None, "not a number")])
+def test_every_function_refuses_garbled_alpha(name, alpha, message):
+    with pytest.raises(theory.TheoryError, match=f"alpha = .* {message}"):
+        ALPHA_FUNCTIONS[name](alpha)
+
+
+@pytest.mark.parametrize("name", EXACT_GAMMA_FUNCTIONS)
+@pytest.mark.parametrize("gamma", [-1.0, -0.999999999, 0.0, 0.999999999, 1.0])
+def test_exact_offset_just_inside_the_range(name, gamma):
+    assert math.isfinite(EXACT_GAMMA_FUNCTIONS[name](gamma))
+
+
+@pytest.mark.parametrize("name", EXACT_GAMMA_FUNCTIONS)
+@pytest.mark.parametrize("gamma", [-1.000000001, 1.000000001, 1000.0])
+def test_exact_offset_just_past_the_range_fails(name, gamma):
+    with pytest.raises(theory.TheoryError, match=rf"gamma = {gamma!r} is outside -1 to 1"):
+        EXACT_GAMMA_FUNCTIONS[name](gamma)
+
+
+@pytest.mark.parametrize("name", FIRST_ORDER_FUNCTIONS)
+@pytest.mark.parametrize("gamma", [-FIRST_HIGH, -FIRST_LOW, FIRST_LOW, FIRST_LOW * (1 + 1e-9),
+                                   FIRST_HIGH * (1 - 1e-9), FIRST_HIGH])
+def test_first_order_offset_just_inside_the_range(name, gamma):
+    assert math.isfinite(FIRST_ORDER_FUNCTIONS[name](gamma))
+
+
+@pytest.mark.parametrize("name", FIRST_ORDER_FUNCTIONS)
+@pytest.mark.parametrize("gamma", [-FIRST_HIGH * (1 + 1e-9), FIRST_HIGH * (1 + 1e-9), -FIRST_LOW * (1 - 1e-6),
+                                   FIRST_LOW * (1 - 1e-6), 1.0])
+def test_first_order_offset_just_past_the_range_fails(name, gamma):
+    with pytest.raises(theory.TheoryError, match=rf"gamma = {gamma!r} is outside 1e-09 <= \|gamma\| <= 0.1"):
+        FIRST_ORDER_FUNCTIONS[name](gamma)
+
+
+@pytest.mark.parametrize("name", [*EXACT_GAMMA_FUNCTIONS, *FIRST_ORDER_FUNCTIONS])
+@pytest.mark.parametrize("gamma, message", [(math.nan, "not finite"), (math.inf, "not finite"),
+                                            (-math.inf, "not finite"), ("0.01", "not a number"),
+                                            ("offset", "not a number"), (None, "not a number")])
+def test_every_function_refuses_garbled_gamma(name, gamma, message):
+    function = {**EXACT_GAMMA_FUNCTIONS, **FIRST_ORDER_FUNCTIONS}[name]
+    with pytest.raises(theory.TheoryError, match=f"gamma = .* {message}"):
+        function(gamma)
+
+
+@pytest.mark.parametrize("name", ["a2_published", "a2_two_tone", "self_mixing_dc_published",
+                                  "self_mixing_beta_published"])
+def test_first_order_forms_vanish_without_offset(name):
+    assert FIRST_ORDER_FUNCTIONS[name](0.0) == 0.0
+
+
+@pytest.mark.parametrize("function", [theory.iip2_published, theory.iip2_two_tone])
+def test_first_order_iip2_at_unit_offset_is_refused(function):
+    # the two-tone form gave 4.87 here against 3.52 exact in gamma
+    with pytest.raises(theory.TheoryError, match=r"gamma = 1.0 is outside 1e-09 <= \|gamma\| <= 0.1"):
+        function(2.0, 1.0)
+    exact = theory.exact_products(2.0, 1.0)
+    assert abs(exact["eta"] / exact["a2 two-tone"]) == pytest.approx(3.5177188, rel=1e-7)
+
+
+@pytest.mark.parametrize("first", [1.049, 0.951])
+def test_first_order_inside_the_tolerance_in_both_directions(first):
+    assert theory.FIRST_ORDER_TOLERANCE == 0.05
+    assert theory.held("iip2_two_tone", 2.0, 0.01, first, 1.0) == first
+
+
+@pytest.mark.parametrize("first, exact", [(1.051, 1.0), (0.949, 1.0), (1.0, 0.0), (1.0, math.nan)])
+def test_first_order_past_the_tolerance_fails(first, exact):
+    with pytest.raises(theory.TheoryError, match="more than 5% apart"):
+        theory.held("iip2_two_tone", 2.0, 0.01, first, exact)
+
+
+def zero_of_mean_f2_prime():
+    return optimize.brentq(lambda alpha: theory.cosine_average(theory.f2_prime_taylor, alpha, 0), 1.0, 1.5,
+                           xtol=1e-12)
+
+
+@pytest.mark.parametrize("step", [-0.003, 0.003])
+def test_two_tone_iip2_beside_the_zero_of_the_mean_slope(step):
+    # at gamma = 0.01 the first-order form is more than 5% off from about 1.3248 to 1.3267
+    alpha = zero_of_mean_f2_prime() + step
+    exact = theory.exact_products(alpha, 0.01)
+    assert theory.iip2_two_tone(alpha, 0.01) == pytest.approx(abs(exact["eta"] / exact["a2 two-tone"]), rel=0.05)
+
+
+@pytest.mark.parametrize("step", [-0.0005, 0.0, 0.0005])
+@pytest.mark.parametrize("function", [theory.iip2_two_tone, theory.a2_two_tone])
+def test_two_tone_iip2_at_the_zero_of_the_mean_slope_is_refused(function, step):
+    with pytest.raises(theory.TheoryError, match="more than 5% apart"):
+        function(zero_of_mean_f2_prime() + step, 0.01)
+
+
+@pytest.mark.parametrize("alpha", [LOW, 0.1, 1.0, 1.93, 3.0, 10.0, HIGH])
+@pytest.mark.parametrize("gamma", [-FIRST_HIGH, FIRST_HIGH])
+def test_first_order_self_mixing_holds_over_the_range(alpha, gamma):
+    assert theory.self_mixing_beta_published(alpha, gamma) == pytest.approx(
+        theory.self_mixing_beta_bench(alpha, gamma), rel=0.04)
+    assert theory.self_mixing_dc_published(alpha, gamma) == pytest.approx(
+        theory.self_mixing_dc_bench(alpha, gamma), rel=0.04)
+
+
+def test_self_mixing_beta_without_conversion_gain_fails(monkeypatch):
+    monkeypatch.setattr(theory, "exact_products", lambda alpha, gamma: {"eta": 0.0, "dc": 0.1})
+    with pytest.raises(theory.TheoryError, match="conversion gain .* is zero"):
+        theory.self_mixing_beta_bench(2.0, 0.5)
+
+
+def test_gain_peak_range_ends():
+    assert abs(theory.gain_peak(LOW, HIGH)[0] - 1.9337) < 1e-3
+    with pytest.raises(theory.TheoryError, match="low = .* is outside 0.01 to 50"):
+        theory.gain_peak(LOW * (1 - 1e-9), 3.0)
+    with pytest.raises(theory.TheoryError, match="high = .* is outside 0.01 to 50"):
+        theory.gain_peak(1.0, HIGH * (1 + 1e-9))
+    with pytest.raises(theory.TheoryError, match="points = 2 must be"):
+        theory.gain_peak(1.0, 3.0, points=2)
+    with pytest.raises(theory.TheoryError, match="points = 1002 must be"):
+        theory.gain_peak(1.0, 3.0, points=1002)
+
+
+def test_harmonic_limits():
+    assert math.isfinite(theory.cosine_averages(theory.f1, 1.0, [theory.HARMONIC_LIMIT])[0])
+    for harmonics, shown in (([theory.HARMONIC_LIMIT + 1], "2049"), ([-1], "-1"), ([2.0], "2.0"), (["2"], "'2'")):
+        with pytest.raises(theory.TheoryError, match=f"harmonic = {shown} must be a whole number from 0 to 2048"):
+            theory.cosine_averages(theory.f1, 1.0, harmonics)
+    with pytest.raises(theory.TheoryError, match="one harmonic or more"):
+        theory.cosine_averages(theory.f1, 1.0, [])
+
+
+def test_node_count_limits():
+    top = HIGH + theory.OFFSET_LIMIT
+    assert theory.node_count(top, theory.HARMONIC_LIMIT) == 4544
+    with pytest.raises(theory.TheoryError, match="alpha = .* is above 51"):
+        theory.node_count(top * (1 + 1e-9))
+
+
+REFUSED = [lambda: theory.conversion_gain(1e3), lambda: theory.conversion_gain(1e4),
+           lambda: theory.iip3_two_tone(1e6), lambda: theory.self_mixing_beta_bench(2.0, 1000.0),
+           lambda: theory.iip2_two_tone(2.0, 1.0), lambda: theory.iip2_published(1e4, 0.01),
+           lambda: theory.cosine_averages(theory.f1, 2.0, [10**6]), lambda: theory.gain_peak(1.0, 1e4)]
+
+
+@pytest.mark.parametrize("call", REFUSED)
+def test_refused_call_computes_nothing(call, monkeypatch):
+    def computed(*args):
+        raise AssertionError("the quadrature ran before the arguments were checked")
+
+    for name in ("legendre_nodes", "cached_table", "quadrature_table"):
+        monkeypatch.setattr(theory, name, computed)
+    start = time.perf_counter()
+    with pytest.raises(theory.TheoryError):
+        call()
+    assert time.perf_counter() - start < 0.5

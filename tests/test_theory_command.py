@@ -1,23 +1,64 @@
 import contextlib
+import hashlib
 import io
+import os
 import re
+import shutil
+import subprocess
+from pathlib import Path
 
 import pytest
 
-from irismixsizer import cli
+from irismixsizer import cli, theory_cli
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+NAMES = sorted(["fig2_conversion_gain.png", "fig3_iip3.png", "fig4_iip2.png", "fig5_self_mixing.png",
+                "fig7_noise_density.png", "fig8_envelopes.png", "fig9_folded_noise.png", "fig10_noise_figure.png",
+                "theory_examples.csv", "theory_curves.csv"])
+STAMP = (r"made by `irismixsizer theory`, (commit [0-9a-f]{7,}( with uncommitted changes)?|not a git checkout), "
+         r"on \d{4}-\d\d-\d\d \d\d:\d\d UTC, irismixsizer 0\.1\.0")
+
+
+def digests(folder):
+    return {path.name: hashlib.sha256(path.read_bytes()).hexdigest() for path in sorted(folder.iterdir())}
+
+
+def command(argv):
+    printed, errors = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(printed), contextlib.redirect_stderr(errors):
+        status = cli.main(argv)
+    return status, printed.getvalue(), errors.getvalue()
 
 
 @pytest.fixture(scope="module")
 def run(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("figures")
-    printed = io.StringIO()
-    with contextlib.redirect_stdout(printed):
-        status = cli.main(["theory", "--figures", str(folder)])
-    return status, printed.getvalue(), folder
+    # the command runs with its default folder in a copy of doc/figures, and the committed files must stay as they are
+    place = tmp_path_factory.mktemp("tree")
+    shutil.copytree(REPOSITORY / "doc" / "figures", place / "doc" / "figures")
+    before = digests(place / "doc" / "figures"), digests(REPOSITORY / "doc" / "figures")
+    start = os.getcwd()
+    os.chdir(place)
+    try:
+        status, printed, _ = command(["theory"])
+    finally:
+        os.chdir(start)
+    after = digests(place / "doc" / "figures"), digests(REPOSITORY / "doc" / "figures")
+    return status, printed, place / "build" / "figures", before, after
 
 
 def test_command_passes(run):
     assert run[0] == 0
+
+
+def test_default_leaves_doc_figures_untouched(run):
+    before, after = run[3], run[4]
+    assert before == after
+    assert sorted(before[0]) == NAMES
+
+
+def test_default_writes_build_figures(run):
+    assert sorted(path.name for path in run[2].iterdir()) == NAMES
+    assert "wrote build/figures/fig2_conversion_gain.png" in run[1]
 
 
 def test_gain_peak_is_printed(run):
@@ -44,18 +85,92 @@ def test_timings_are_printed(run):
     assert re.search(r"run time [\d.]+ s", run[1])
 
 
-def test_files_name_their_run(run):
+def test_files_name_their_commit_and_command(run):
     folder = run[2]
-    names = sorted(path.name for path in folder.iterdir())
-    assert names == sorted(["fig2_conversion_gain.png", "fig3_iip3.png", "fig4_iip2.png", "fig5_self_mixing.png",
-                            "fig7_noise_density.png", "fig8_envelopes.png", "fig9_folded_noise.png",
-                            "fig10_noise_figure.png", "theory_examples.csv", "theory_curves.csv"])
+    stamp = (folder / "theory_curves.csv").read_text().splitlines()[0]
+    assert re.fullmatch("# " + STAMP, stamp)
+    assert f", {theory_cli.source_commit()}, " in stamp
     for name in ("theory_examples.csv", "theory_curves.csv"):
-        first = (folder / name).read_text().splitlines()[0]
-        assert first.startswith(f"# made by `irismixsizer theory --figures {folder}` on ")
-        assert first.endswith("irismixsizer 0.1.0")
+        assert (folder / name).read_text().splitlines()[0] == stamp
     for path in folder.glob("*.png"):
         data = path.read_bytes()
         assert data[:8] == b"\x89PNG\r\n\x1a\n"
-        assert f"made by `irismixsizer theory --figures {folder}` on ".encode() in data
+        assert stamp[2:].encode() in data
         assert path.stat().st_size < 120_000
+
+
+# the stamp
+
+def git(folder, *words):
+    subprocess.run(["git", "-C", str(folder), *words], check=True, capture_output=True)
+
+
+def test_stamp_names_a_clean_commit_and_uncommitted_changes(tmp_path):
+    git(tmp_path, "init", "-q")
+    (tmp_path / "a.txt").write_text("one\n")
+    git(tmp_path, "add", "a.txt")
+    git(tmp_path, "-c", "user.name=irismixsizer", "-c", "user.email=irismixsizer@localhost", "commit", "-q", "-m", "one")
+    head = subprocess.run(["git", "-C", str(tmp_path), "rev-parse", "--short", "HEAD"], capture_output=True,
+                          text=True, check=True).stdout.strip()
+    assert theory_cli.source_commit(tmp_path) == f"commit {head}"
+    (tmp_path / "a.txt").write_text("two\n")
+    assert theory_cli.source_commit(tmp_path) == f"commit {head} with uncommitted changes"
+    git(tmp_path, "checkout", "-q", "a.txt")
+    (tmp_path / "b.txt").write_text("new\n")
+    assert theory_cli.source_commit(tmp_path) == f"commit {head} with uncommitted changes"
+
+
+def test_stamp_outside_a_checkout(tmp_path):
+    assert theory_cli.source_commit(tmp_path) == "not a git checkout"
+
+
+def test_stamp_without_git(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert theory_cli.source_commit(REPOSITORY / "irismixsizer") == "not a git checkout"
+
+
+# failures end in one line
+
+def refused(argv):
+    status, printed, errors = command(argv)
+    assert status == 2
+    assert len(errors.splitlines()) == 1
+    return errors.strip(), printed
+
+
+def test_figures_under_a_regular_file_fail(tmp_path):
+    (tmp_path / "file").write_text("")
+    target = tmp_path / "file" / "sub"
+    message, printed = refused(["theory", "--figures", str(target)])
+    assert message == f"irismixsizer: error: cannot write the figures to {target}: Not a directory"
+    assert printed == ""
+
+
+def test_figures_in_a_read_only_folder_fail(tmp_path, monkeypatch):
+    folder = tmp_path / "locked"
+    folder.mkdir()
+    folder.chmod(0o555)
+    if os.geteuid() == 0:
+        # root writes past the mode bits, so the kernel's refusal is stood in for
+        opened = os.open
+
+        def refusing(path, *args, **options):
+            place = Path(os.fsdecode(path)).resolve()
+            if folder.resolve() in (place, place.parent):
+                raise PermissionError(13, "Permission denied", os.fsdecode(path))
+            return opened(path, *args, **options)
+
+        monkeypatch.setattr(os, "open", refusing)
+    try:
+        message, printed = refused(["theory", "--figures", str(folder)])
+    finally:
+        folder.chmod(0o755)
+    assert message == f"irismixsizer: error: cannot write the figures to {folder}: Permission denied"
+    assert printed == ""
+    assert list(folder.iterdir()) == []
+
+
+def test_theory_error_ends_in_one_line(monkeypatch):
+    monkeypatch.setattr(theory_cli, "IIP2_ALPHA", 1e4)
+    message, _ = refused(["theory", "--no-figures"])
+    assert message == "irismixsizer: error: alpha = 10000.0 is outside 0.01 to 50, the range of alpha"
