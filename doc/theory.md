@@ -63,7 +63,7 @@ The folding sum of Section 3.5 runs over n = 0, ±1, ±2 and on, and stops when 
 
 ## Worked examples
 
-`irismixsizer theory` prints the following, with 2 V_T = 52 mV. The values of both routes agree to the digits shown except where a second value is given.
+The run of `irismixsizer theory --figures doc/figures` at commit 0177b4e printed the following, with 2 V_T = 52 mV. The values of both routes agree to the digits shown except where a second value is given.
 
 | Example | Published | Published form | Two-tone or bench form |
 |---|---|---|---|
@@ -100,11 +100,11 @@ At V_LO = 1 V the rule of Section 3.5 stops at n = 70 for the shot envelope and 
 
 ## Speed
 
-One call by quadrature at one point took 24 µs for η, 59 µs for the two-tone IIP3 and 58 µs for the two-tone IIP2 on one core. The FFT route took 0.32 ms, 4.8 ms and 5.1 ms, which is 13, 80 and 88 times longer. The whole `irismixsizer theory` run, figures included, took 5.6 s of wall time on one core. The command prints these figures on every run.
+The command prints the time of one call on every run. The run of `irismixsizer theory --figures doc/figures` at commit 0177b4e, on two cores (`taskset -c 2,3`) beside other runs, gave 60 µs for η, 138 µs for the two-tone IIP3 and 343 µs for the two-tone IIP2 by quadrature, the last including its check against the value exact in γ. The FFT route took 0.59 ms, 6.6 ms and 6.6 ms, which is 10, 48 and 19 times longer. The whole run, figures included, took 6.3 s after start-up and 8.3 s of processor time.
 
 ## Figures
 
-`irismixsizer theory` writes the plots of Figures 2 to 5 and 7 to 10 of the paper, at 80 dpi, and two tables to `build/figures`, or to the folder given with `--figures`. The committed files in `doc/figures` are written by `irismixsizer theory --figures doc/figures`. Lines are the quadrature and open markers the FFT route. Figures 7 and 8 have one route, and the markers of Figure 8 are the Fourier series of the envelope to the harmonic where the rule of Section 3.5 stops. Each plot names the command that made it, the git commit of the package's tree and the time in its text and in its PNG description, and each table in its first line. The commit is followed by "with uncommitted changes" when `git status --porcelain` of that tree lists anything, and is replaced by "not a git checkout" when there is no git tree. A folder that cannot be written ends the command with one line on stderr and exit status 2 before anything is computed.
+`irismixsizer theory` writes the plots of Figures 2 to 5 and 7 to 10 of the paper, at 80 dpi, and two tables to `build/figures`, or to the folder given with `--figures`. The committed files in `doc/figures` are written by `irismixsizer theory --figures doc/figures`. Lines are the quadrature and open markers the FFT route. Figures 7 and 8 have one route, and the markers of Figure 8 are the Fourier series of the envelope to the harmonic where the rule of Section 3.5 stops. Each plot names the command that made it, the git commit of the package's tree and the time in its text and in its PNG description, and each table in its first line. The commit is followed by "with uncommitted changes" when `git status --porcelain` of that tree lists anything, and is replaced by "not a git checkout" when there is no git tree. A folder that cannot be written ends the command with one line on stderr and exit status 2 before anything is computed. The files in the repository were made by `irismixsizer theory --figures doc/figures` at commit 0177b4e.
 
 | File | Contents |
 |---|---|
