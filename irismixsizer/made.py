@@ -1,19 +1,21 @@
 import subprocess
+from pathlib import Path
 
 
-def commit(*written):
-    """The short commit of the work tree in the current folder, with the tracked files that differ from it.
+def commit(*written, folder="."):
+    """The short commit of the git tree that holds folder, with the files that differ from it or are not yet tracked.
 
     The files being written are left out, so that a generated document can name the commit it was made at.
     """
+    git = ["git", "-C", str(folder)]
     try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+        head = subprocess.run([*git, "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     except OSError:
         return "unknown (git is not installed)"
-    if head.returncode:
+    if head.returncode or not head.stdout.strip():
         return "unknown (not a git checkout)"
-    excluded = [f":(exclude){path}" for path in written]
-    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", *excluded],
+    excluded = [f":(exclude){Path(path).resolve()}" for path in written]
+    status = subprocess.run([*git, "status", "--porcelain", "--", ":/", *excluded],
                             capture_output=True, text=True)
     if status.returncode:
         return f"{head.stdout.strip()} (git status failed, so uncommitted changes are not known)"

@@ -1,6 +1,5 @@
 import datetime
 import math
-import subprocess
 import sys
 import tempfile
 import time
@@ -8,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import __version__, noise, spectral, theory
+from . import __version__, made, noise, spectral, theory
 
 EXAMPLE_GAMMA = 0.01
 IIP2_ALPHA = 2.0
@@ -24,22 +23,11 @@ SAMPLES = 1024
 TABLE_ALPHAS = (0.1, 0.3, 0.5, 1.0, 1.5, 1.93, 2.0, 2.1, 2.5, 3.0, 5.0, 7.0, 10.0)
 
 
+PACKAGE = Path(__file__).resolve().parent
+
+
 class FiguresError(Exception):
     pass
-
-
-def source_commit(folder=Path(__file__).resolve().parent):
-    """The commit of the git tree that holds folder, and whether that tree has uncommitted changes."""
-    try:
-        head = subprocess.run(["git", "-C", str(folder), "rev-parse", "--short", "HEAD"],
-                              capture_output=True, text=True)
-        status = subprocess.run(["git", "-C", str(folder), "status", "--porcelain"], capture_output=True, text=True)
-    except OSError:
-        return "not a git checkout"
-    if head.returncode or status.returncode or not head.stdout.strip():
-        return "not a git checkout"
-    commit = f"commit {head.stdout.strip()}"
-    return f"{commit} with uncommitted changes" if status.stdout.strip() else commit
 
 
 def writable_folder(folder):
@@ -377,7 +365,7 @@ def report(args, argv):
     if not args.no_figures:
         folder = writable_folder(Path(args.figures))
         stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-        made_by = f"made by `{command}`, {source_commit()}, on {stamp}, irismixsizer {__version__}"
+        made_by = f"made by `{command}`, commit {made.commit(folder=PACKAGE)}, on {stamp}, irismixsizer {__version__}"
     print(f"theory of \"{theory.PAPER}\"")
     factors = spectral.published_factors()
     print(f"sympy: equation (9) is {factors['equation 9']} times the delta^3 coefficient of tanh(x + delta), and "

@@ -52,3 +52,22 @@ def test_a_folder_outside_git_is_unknown(tmp_path, monkeypatch):
 def test_no_git_on_the_path_is_unknown(tree, monkeypatch):
     monkeypatch.setenv("PATH", os.devnull)
     assert made.commit() == "unknown (git is not installed)"
+
+
+def test_an_untracked_file_counts_as_a_change(tree):
+    folder, head = tree
+    (folder / "new.py").write_text("new\n")
+    assert made.commit("doc.md") == f"{head} with uncommitted changes in new.py"
+
+
+def test_the_tree_is_found_from_another_folder(tree, tmp_path_factory):
+    folder, head = tree
+    (folder / "package").mkdir()
+    (folder / "package" / "module.py").write_text("one\n")
+    git(folder, "add", ".")
+    git(folder, "commit", "-q", "-m", "package")
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
+    elsewhere = tmp_path_factory.mktemp("elsewhere")
+    (folder / "other.md").write_text("changed\n")
+    assert made.commit(folder=folder / "package") == f"{head.stdout.strip()} with uncommitted changes in other.md"
+    assert made.commit(folder=elsewhere) == "unknown (not a git checkout)"

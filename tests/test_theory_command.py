@@ -4,18 +4,17 @@ import io
 import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from irismixsizer import cli, theory_cli
+from irismixsizer import cli, made, theory_cli
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 NAMES = sorted(["fig2_conversion_gain.png", "fig3_iip3.png", "fig4_iip2.png", "fig5_self_mixing.png",
                 "fig7_noise_density.png", "fig8_envelopes.png", "fig9_folded_noise.png", "fig10_noise_figure.png",
                 "theory_examples.csv", "theory_curves.csv"])
-STAMP = (r"made by `irismixsizer theory`, (commit [0-9a-f]{7,}( with uncommitted changes)?|not a git checkout), "
+STAMP = (r"made by `irismixsizer theory`, commit ([0-9a-f]{7,}( with uncommitted changes in .+?)?|unknown \(.+?\)), "
          r"on \d{4}-\d\d-\d\d \d\d:\d\d UTC, irismixsizer 0\.1\.0")
 
 
@@ -89,7 +88,7 @@ def test_files_name_their_commit_and_command(run):
     folder = run[2]
     stamp = (folder / "theory_curves.csv").read_text().splitlines()[0]
     assert re.fullmatch("# " + STAMP, stamp)
-    assert f", {theory_cli.source_commit()}, " in stamp
+    assert f", commit {made.commit(folder=theory_cli.PACKAGE)}, " in stamp
     for name in ("theory_examples.csv", "theory_curves.csv"):
         assert (folder / name).read_text().splitlines()[0] == stamp
     for path in folder.glob("*.png"):
@@ -97,36 +96,6 @@ def test_files_name_their_commit_and_command(run):
         assert data[:8] == b"\x89PNG\r\n\x1a\n"
         assert stamp[2:].encode() in data
         assert path.stat().st_size < 120_000
-
-
-# the stamp
-
-def git(folder, *words):
-    subprocess.run(["git", "-C", str(folder), *words], check=True, capture_output=True)
-
-
-def test_stamp_names_a_clean_commit_and_uncommitted_changes(tmp_path):
-    git(tmp_path, "init", "-q")
-    (tmp_path / "a.txt").write_text("one\n")
-    git(tmp_path, "add", "a.txt")
-    git(tmp_path, "-c", "user.name=irismixsizer", "-c", "user.email=irismixsizer@localhost", "commit", "-q", "-m", "one")
-    head = subprocess.run(["git", "-C", str(tmp_path), "rev-parse", "--short", "HEAD"], capture_output=True,
-                          text=True, check=True).stdout.strip()
-    assert theory_cli.source_commit(tmp_path) == f"commit {head}"
-    (tmp_path / "a.txt").write_text("two\n")
-    assert theory_cli.source_commit(tmp_path) == f"commit {head} with uncommitted changes"
-    git(tmp_path, "checkout", "-q", "a.txt")
-    (tmp_path / "b.txt").write_text("new\n")
-    assert theory_cli.source_commit(tmp_path) == f"commit {head} with uncommitted changes"
-
-
-def test_stamp_outside_a_checkout(tmp_path):
-    assert theory_cli.source_commit(tmp_path) == "not a git checkout"
-
-
-def test_stamp_without_git(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", str(tmp_path))
-    assert theory_cli.source_commit(REPOSITORY / "irismixsizer") == "not a git checkout"
 
 
 # failures end in one line
