@@ -153,7 +153,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         rows, misses = report(args.run, [name for name in args.corners.split(",") if name])
-    except (CrosscheckError, measure.MeasureError, spice.SpiceError, frozen.FrozenError) as error:
+        made.same_views(args.run)
+    except (CrosscheckError, made.RunError, measure.MeasureError, spice.SpiceError, frozen.FrozenError) as error:
         print(f"irismixsizer crosscheck: {error}", file=sys.stderr)
         return 1
     table = ["| corner | figure | bench | second route | difference (dB) | tolerance (dB) | state |",

@@ -1,3 +1,5 @@
+import hashlib
+import json
 import subprocess
 from pathlib import Path
 
@@ -23,3 +25,41 @@ def commit(*written, folder="."):
     if changed:
         return f"{head.stdout.strip()} with uncommitted changes in {', '.join(changed)}"
     return head.stdout.strip()
+
+
+class RunError(ValueError):
+    pass
+
+
+def same_views(run):
+    """Refuse a signoff run folder whose committed inputs differ from the files of the tree.
+
+    signoff's report.json holds the SHA-256 of every input of the run. Built files under build/ are left out,
+    since they are not part of the commit. Returns the paths compared.
+    """
+    path = Path(run) / "report.json"
+    if not path.is_file():
+        raise RunError(f"{path} does not exist")
+    try:
+        inputs = json.loads(path.read_text())["inputs"]
+    except OSError as error:
+        raise RunError(f"{path}: cannot read ({error.strerror})") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise RunError(f"{path}: no readable inputs table ({error})") from None
+    if not isinstance(inputs, dict) or not all(isinstance(value, str) for value in inputs.values()):
+        raise RunError(f"{path}: the inputs table is not a table of digests")
+    compared = sorted(name for name in inputs if not name.startswith("build/"))
+    if not compared:
+        raise RunError(f"{path}: the run names no committed input")
+    differ = []
+    for name in compared:
+        try:
+            digest = hashlib.sha256(Path(name).read_bytes()).hexdigest()
+        except OSError:
+            digest = None
+        if digest != inputs[name]:
+            differ.append(name)
+    if differ:
+        raise RunError(f"the signoff run in {run} was made from other files than the tree's: {', '.join(differ)}; "
+                       f"run signoff again")
+    return compared

@@ -397,10 +397,12 @@ def main(argv=None):
                 or not args.length_ns * 1e-9 >= SEGMENT * TIME_STEP:
             raise NoiseCheckError("two or more seeds of each kind, one or more workers and a length of one segment "
                                   f"or more ({SEGMENT * TIME_STEP * 1e9:.1f} ns) are needed")
+        made.same_views(args.run)
         outcome = check(args.run, args.corner, args.out, args.seeds, args.source_seeds, args.length_ns * 1e-9,
                         args.workers)
         text, state = report(outcome, args, argv)
-    except (NoiseCheckError, NoiseEngineError, spice.SpiceError, measure.MeasureError, frozen.FrozenError) as error:
+    except (NoiseCheckError, NoiseEngineError, made.RunError, spice.SpiceError, measure.MeasureError,
+            frozen.FrozenError) as error:
         print(f"irismixsizer.noise_check: {error}", file=sys.stderr)
         return 1
     Path(args.doc).write_text(text)

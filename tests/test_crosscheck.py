@@ -138,3 +138,15 @@ def test_the_command_line_takes_every_corner_by_default(monkeypatch):
     monkeypatch.setattr(crosscheck, "main", lambda argv: seen.append(argv) or 0)
     assert cli.main(["crosscheck"]) == 0
     assert seen[0][seen[0].index("--corners") + 1].split(",") == list(crosscheck.CORNERS)
+
+
+def test_a_run_of_other_views_writes_no_document(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "bhmix.spice").write_text("* cell\n")
+    (tmp_path / "run").mkdir()
+    (tmp_path / "run" / "report.json").write_text('{"inputs": {"cells/bhmix.spice": "00"}}')
+    monkeypatch.setattr(crosscheck, "report", lambda run, wanted: (["| typ | gain_db |"], 0))
+    assert crosscheck.main(["--run", "run", "--out", "out.md"]) == 1
+    assert "other files than the tree's: cells/bhmix.spice" in capsys.readouterr().err
+    assert not (tmp_path / "out.md").exists()

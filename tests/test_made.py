@@ -1,3 +1,5 @@
+import hashlib
+import json
 import os
 import subprocess
 
@@ -71,3 +73,63 @@ def test_the_tree_is_found_from_another_folder(tree, tmp_path_factory):
     (folder / "other.md").write_text("changed\n")
     assert made.commit(folder=folder / "package") == f"{head.stdout.strip()} with uncommitted changes in other.md"
     assert made.commit(folder=elsewhere) == "unknown (not a git checkout)"
+
+
+# the run's inputs against the tree
+
+def run_folder(folder, inputs):
+    run = folder / "build" / "signoff" / "bhmix"
+    run.mkdir(parents=True)
+    (run / "report.json").write_text(json.dumps({"verdict": "OPEN", "inputs": inputs}))
+    return run
+
+
+def digest(text):
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+@pytest.fixture
+def views(tmp_path, monkeypatch):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "bhmix.spice").write_text("* cell\n")
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "conversion.sp").write_text("* bench\n")
+    monkeypatch.chdir(tmp_path)
+    return tmp_path
+
+
+def test_a_run_of_the_tree_passes_and_leaves_built_files_out(views):
+    run = run_folder(views, {"cells/bhmix.spice": digest("* cell\n"), "benches/conversion.sp": digest("* bench\n"),
+                             "build/gds/bhmix.gds": digest("other")})
+    assert made.same_views(run) == ["benches/conversion.sp", "cells/bhmix.spice"]
+
+
+@pytest.mark.parametrize("changed", ["cells/bhmix.spice", "benches/conversion.sp"])
+def test_a_run_of_other_files_is_refused_with_their_names(views, changed):
+    inputs = {"cells/bhmix.spice": digest("* cell\n"), "benches/conversion.sp": digest("* bench\n")}
+    inputs[changed] = digest("* older\n")
+    with pytest.raises(made.RunError, match=rf"other files than the tree's: {changed}; run signoff again"):
+        made.same_views(run_folder(views, inputs))
+
+
+def test_a_file_that_the_tree_no_longer_has_is_refused(views):
+    run = run_folder(views, {"cells/bhmix.spice": digest("* cell\n"), "cells/gone.spice": digest("x")})
+    with pytest.raises(made.RunError, match="cells/gone.spice"):
+        made.same_views(run)
+
+
+@pytest.mark.parametrize("text, message", [("{", "no readable inputs"), ('{"verdict": "OPEN"}', "no readable inputs"),
+                                           ('{"inputs": ["cells/bhmix.spice"]}', "not a table of digests"),
+                                           ('{"inputs": {"cells/bhmix.spice": 3}}', "not a table of digests"),
+                                           ('{"inputs": {"build/gds/bhmix.gds": "00"}}', "no committed input")])
+def test_a_garbled_report_is_refused(views, text, message):
+    run = views / "run"
+    run.mkdir()
+    (run / "report.json").write_text(text)
+    with pytest.raises(made.RunError, match=message):
+        made.same_views(run)
+
+
+def test_a_run_without_its_report_is_refused(views):
+    with pytest.raises(made.RunError, match="report.json does not exist"):
+        made.same_views(views / "none")

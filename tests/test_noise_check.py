@@ -317,3 +317,15 @@ def test_trnoise_density_and_shape_in_ngspice(tmp_path):
                                        band=(0.95 * middle, 1.05 * middle))
     assert noise_check.TIME_STEP == pytest.approx(NOISE_STEP / 2)
     assert high / low == pytest.approx(0.25, rel=0.15)
+
+
+def test_a_run_of_other_views_is_refused_before_any_simulation(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "bhmix.spice").write_text("* cell\n")
+    (tmp_path / "run").mkdir()
+    (tmp_path / "run" / "report.json").write_text('{"inputs": {"cells/bhmix.spice": "00"}}')
+    monkeypatch.setattr(noise_check, "check", lambda *args: pytest.fail("simulated a run of other views"))
+    assert noise_check.main(["--run", "run", "--doc", str(tmp_path / "doc.md")]) == 1
+    assert "other files than the tree's: cells/bhmix.spice" in capsys.readouterr().err
+    assert not (tmp_path / "doc.md").exists()
