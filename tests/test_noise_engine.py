@@ -310,7 +310,9 @@ def test_paper_refuses_a_bad_argument_in_one_line(arguments, named):
 
 
 @pytest.mark.parametrize("arguments, message", [
-    (["--lo-peak-mv", "1e308"], "folding sum"),
+    (["--lo-peak-mv", "1e308"], "outside 0.01 to 50, the range of alpha"),
+    (["--lo-peak-mv", "2590"], "lo_amplitude = 2.59 V is alpha = 50.07"),
+    (["--lo-peak-mv", "0.51"], "lo_amplitude = 0.00051 V is alpha = 0.009859"),
     (["--lo-peak-mv", "100", "--current-ma", "1e300"], "overflows at --lo-peak-mv 100 and --current-ma 1e+300"),
 ])
 def test_paper_reports_a_model_failure_in_one_line(arguments, message):
@@ -320,8 +322,9 @@ def test_paper_reports_a_model_failure_in_one_line(arguments, message):
     assert len(lines) == 1 and message in lines[0], done.stderr
 
 
-def test_paper_runs_at_the_smallest_values_it_takes():
-    done = paper("--lo-peak-mv", "1e-3", "--current-ma", "1e-3", "--units", "1")
+@pytest.mark.parametrize("lo_peak_mv", ["0.52", "2586"])
+def test_paper_runs_at_the_ends_of_the_alpha_range(lo_peak_mv):
+    done = paper("--lo-peak-mv", lo_peak_mv, "--current-ma", "1e-3", "--units", "1")
     assert done.returncode == 0, done.stderr
     assert "nf_dsb_db = " in done.stdout
 

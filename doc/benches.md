@@ -52,3 +52,5 @@ A free-fit slope more than 0.25 from its order stops the fit. For IM3 that fails
 | `gain_db` | static LO: LOA and LOB frozen at VB + V_LO cos θ_k at 16 phases over half a period (held through 1 H, each loop returning to VB), an .ac run at 10 MHz at each phase, and half the cos 2θ coefficient of the gain envelope, with V_LO the bench's `lo_peak_mv` | 1.0 dB, because the static runs see the pairs at 10 MHz and miss their roll-off at 2.41 GHz |
 | `gain_db` | `signal_gain_db` of the noise bench at the same corner, from its own transient, to which it refers the NF | 0.2 dB |
 | `iip3_dbm` | `iip3_direct_dbm` of the same run | 0.5 dB |
+
+`make crosscheck` refuses a run whose committed inputs (report.json) differ from the files of the tree, so the commit that `doc/crosscheck.md` names is that of the run's views. In the run that it now holds, the static-LO route misses its tolerance at slow and slow_lowres, the two corners with the slowest npn13G2, while the noise bench's transient agrees at every corner. A larger loss at 2.41 GHz at the slow corners would give that pattern, but no run has tested that reason. The tolerance stays at 1.0 dB, and the two misses are open.
