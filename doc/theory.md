@@ -104,7 +104,7 @@ The command prints the time of one call on every run. The run of `irismixsizer t
 
 ## Figures
 
-`irismixsizer theory` writes the plots of Figures 2 to 5 and 7 to 10 of the paper, at 80 dpi, and two tables to `build/figures`, or to the folder given with `--figures`. The committed files in `doc/figures` are written by `irismixsizer theory --figures doc/figures`. Lines are the quadrature and open markers the FFT route. Figures 7 and 8 have one route, and the markers of Figure 8 are the Fourier series of the envelope to the harmonic where the rule of Section 3.5 stops. Each plot names the command that made it, the git commit of the package's tree and the time in its text and in its PNG description, and each table in its first line. The commit is followed by "with uncommitted changes" when `git status --porcelain` of that tree lists anything, and is replaced by "not a git checkout" when there is no git tree. A folder that cannot be written ends the command with one line on stderr and exit status 2 before anything is computed. The files in the repository were made by `irismixsizer theory --figures doc/figures` at commit 0177b4e.
+`irismixsizer theory` writes the plots of Figures 2 to 5 and 7 to 10 of the paper, at 80 dpi, and two tables to `build/figures`, or to the folder given with `--figures`. The committed files in `doc/figures` are written by `make figures` (`irismixsizer theory --figures doc/figures`). Lines are the quadrature and open markers the FFT route. Figures 7 and 8 have one route, and the markers of Figure 8 are the Fourier series of the envelope to the harmonic where the rule of Section 3.5 stops. Each plot names the command that made it, the git commit of the package's tree and the time in its text and in its PNG description, and each table in its first line. The commit is followed by "with uncommitted changes in" and the files that `git status --porcelain` of that tree lists, and reads "unknown" with the reason when there is no git tree or no git. A folder that cannot be written ends the command with one line on stderr and exit status 2 before anything is computed. The files in the repository were made by `irismixsizer theory --figures doc/figures` at commit 0177b4e.
 
 | File | Contents |
 |---|---|
