@@ -3,13 +3,12 @@ import math
 import os
 import re
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import frozen, measure, noise, spice, theory
+from . import frozen, measure, noise, sizes, spice, theory
 from .frozen import PHASES
 from .spice import SpiceError, kit_root
 
@@ -421,13 +420,10 @@ def paper(argv):
 def bench_levels(path=SIZES):
     """The LO source's open-circuit peak and the RF tone's amplitude of the benches, in V, from the sizes file."""
     try:
-        values = tomllib.loads(Path(path).read_text())["bench"]
-        levels = float(values["lo_amplitude_v"]), float(values["rf_amplitude_v"])
-    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+        values = sizes.load(path)["bench"]
+    except sizes.SizesError as error:
         raise NoiseEngineError(f"{path}: no [bench] lo_amplitude_v and rf_amplitude_v ({error})") from None
-    if not all(math.isfinite(level) and level > 0 for level in levels):
-        raise NoiseEngineError(f"{path}: the bench levels {levels} must be positive")
-    return levels
+    return float(values["lo_amplitude_v"]), float(values["rf_amplitude_v"])
 
 
 def analyse(folder, header, netlist, lo_source, rf_amplitude, count=PHASES, lo_peak=None):

@@ -483,15 +483,21 @@ def test_refer_needs_the_source_bands(bands):
         noise_engine.refer(bands, 0.9)
 
 
+BENCH_LINES = "[bench]\nlo_amplitude_v = 0.70\nrf_amplitude_v = 0.002\n"
+
+
 @pytest.mark.parametrize("text, message", [
-    ("[bench]\nlo_amplitude_v = 0.65\n", "rf_amplitude_v"),
+    ("[bench]\nlo_amplitude_v = 0.65\n", "bench.rf_amplitude_v is missing"),
     ("[bench]\nlo_amplitude_v = 0.65\nrf_amplitude_v = 0\n", "positive"),
-    ("[bench]\nlo_amplitude_v = 'high'\nrf_amplitude_v = 0.002\n", "lo_amplitude_v"),
-    ("[bench\n", "lo_amplitude_v"),
+    ("[bench]\nlo_amplitude_v = 'high'\nrf_amplitude_v = 0.002\n", "bench.lo_amplitude_v = 'high' is not a number"),
+    ("[bench\n", "not valid TOML"),
+    ("[bench]\nlo_amplitude_v = 65.0\nrf_amplitude_v = 0.002\n", "bench.lo_amplitude_v = 65.0 is outside"),
 ])
 def test_bench_levels_reject_missing_and_garbled_values(tmp_path, text, message):
+    design = (Path(noise_engine.SIZES)).read_text()
+    assert design.count(BENCH_LINES) == 1
     path = tmp_path / "sizes.toml"
-    path.write_text(text)
+    path.write_text(design.replace(BENCH_LINES, text))
     with pytest.raises(NoiseEngineError, match=message):
         noise_engine.bench_levels(path)
 
