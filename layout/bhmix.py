@@ -734,4 +734,9 @@ def off_grid_layers(layout, top):
     return found
 
 
-build(netlist, out)  # noqa: F821
+# a netlist or floorplan that cannot be drawn ends the run in one line, without KLayout's stack
+try:
+    build(netlist, out)  # noqa: F821
+except ValueError as error:
+    sys.stderr.write(f'layout/bhmix.py: {error}\n')
+    sys.exit(1)

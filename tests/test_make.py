@@ -100,3 +100,16 @@ def test_printed_gain_refuses_a_missing_or_repeated_line():
         printed_gain("row conversion_gain, met on the schematic: 12.834 dB\n")
     with pytest.raises(AssertionError):
         printed_gain(line + line)
+
+
+def test_a_pair_that_the_layout_cannot_draw_ends_in_one_line(tmp_path):
+    edited = project_copy(tmp_path / "edited")
+    sizes = edited / "design" / "bhmix.sizes.toml"
+    text = sizes.read_text()
+    assert "\nunits = 32\n" in text
+    sizes.write_text(text.replace("\nunits = 32\n", "\nunits = 16\n"))
+    done = make("layout", cwd=edited)
+    assert done.returncode != 0
+    assert "layout/bhmix.py: xqa1 has 16 units, the array holds 32" in done.stderr
+    assert "Traceback" not in done.stderr and "pya" not in done.stderr
+    assert not (edited / "build" / "gds" / "bhmix.gds").exists()
