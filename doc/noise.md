@@ -68,7 +68,7 @@ tests/test_noise_engine.py holds the closed-form cases. The second ideal cell (t
 
 ## Check with trnoise and the real LO
 
-`make noise-check` (irismixsizer.noise_check) tests the engine against a transient in which the LO is real. It runs outside the CI gate, because trnoise gives no figure that a gate could hold from run to run, and one run takes about 30 minutes with seven workers on eight cores.
+`make noise-check` (irismixsizer.noise_check) tests the engine against a transient in which the LO is real. It runs outside the CI gate, because trnoise gives no figure that a gate could hold from run to run. On the extracted netlist with resistance and capacitance each 1.1 µs transient takes about an hour on one core, and the run of doc/noise_check.md took 2 h 8 min with five workers.
 
 1. The engine runs as in the bench, on the extracted netlist and header of one corner of a signoff run, transient and referral included, and gives its folded output density of the pairs, tails, bleeders, RT and source, which hold about 95% of its total.
 2. Each of ten device sources is referred to one current injection at each of the 16 frozen phases: its devices' squared output noise over the squared transfer of the injection to the output at 10 MHz. The sources are the four pair transistors (collector to emitter node), the two tails (emitter node to ground), the two bleeders (VDD to the output) and the two RT resistors (VB to the LO base). For the stationary sources the referred density varies by under 2% over the phases; RT's is 4kT/RT.
@@ -79,10 +79,10 @@ The source-alone runs test the NF's denominator. The engine's source group holds
 
 The slow corner, where the nf_dsb row misses by the most, is in `doc/noise_check_slow.md`, made by `make noise-check NOISE_CHECK_CORNER=slow NOISE_CHECK_DOC=doc/noise_check_slow.md NOISE_CHECK_WORKERS=7` at commit b1fe33f on the signoff run of commit ebecd9c (same design and engine). With every source on, the transient lies 0.30 dB above the engine (standard error 0.19 dB). With the source alone it lies 0.53 dB below the engine's figure (standard error 0.42 dB) and 1.31 dB below the figure with the frozen denominator, so the transient sides with the referral. The 0.5 dB that remains is about what the frozen view of the source's other bands, 4 f_LO ± 10 MHz and up, reads too high. The floor lies six orders of magnitude below.
 
-The typical corner is in `doc/noise_check.md`, from the engine before the referral and without the source: the transient lay 0.35 dB below the engine for the pairs, tails, bleeders and RT, with a standard error of 0.26 dB. That run used the typical-corner extracted netlist and header of a clean-clone CI run of commit e8bb9b8, with five workers, and was not repeated with the source.
+The typical corner of the current design is in `doc/noise_check.md`, made by `make noise-check NOISE_CHECK_WORKERS=5` at commit 4a9ce2a on the signoff run of commit 478859b (the same views). With every source on, the transient lies 0.48 dB above the engine (standard error 0.48 dB). With the source alone it lies 0.95 dB below the engine's figure (standard error 0.16 dB) and 1.72 dB below the figure with the frozen denominator. Both are within the 1 dB tolerance, but the source-alone comparison is within it by only 0.05 dB, more than at slow, so the engine's view of the source's other bands reads higher still on this design.
 
 What the check does and does not test. It tests the frozen-LO assumption, the folding sum, the weighting of RT and the bleeders and the referral of the source's signal sidebands, against the real LO-driven block, with its capacitances at every folded band. It does not test the engine's noise densities themselves, since the transient takes them from the same frozen runs: a device whose noise the kit's model gets wrong, or a source that the static drive shorts (second review, case 4), would be wrong in both. RT is not held in the transient, so RT's share is checked. A pair transistor's base resistance noise is injected at its collector, so the path of that noise through the base network at the LO bands is not tested. The loads and the RF bias resistors (4% together) are not injected.
 
 ## Not done
 
-The check with the source was run at the slow corner only, with four seeds of every source and three of the source alone. More source-alone seeds would narrow its 0.42 dB standard error; they were not run. The typical corner was not rerun since the referral.
+The slow corner was checked on the first layout only (commit ebecd9c), before the extraction with resistance and the redesign, and was not rerun on the current design. The other corners were never checked. More source-alone seeds would narrow the standard errors, and they were not run.
