@@ -79,7 +79,7 @@ The source-alone runs test the NF's denominator. The engine's source group holds
 
 The slow corner, where the nf_dsb row misses by the most, is in `doc/noise_check_slow.md`, made by `make noise-check NOISE_CHECK_CORNER=slow NOISE_CHECK_DOC=doc/noise_check_slow.md NOISE_CHECK_WORKERS=7` at commit b1fe33f on the signoff run of commit ebecd9c (same design and engine). With every source on, the transient lies 0.30 dB above the engine (standard error 0.19 dB). With the source alone it lies 0.53 dB below the engine's figure (standard error 0.42 dB) and 1.31 dB below the figure with the frozen denominator, so the transient sides with the referral. The 0.5 dB that remains is about what the frozen view of the source's other bands, 4 f_LO ± 10 MHz and up, reads too high. The floor lies six orders of magnitude below.
 
-The typical corner of the current design is in `doc/noise_check.md`, made by `make noise-check NOISE_CHECK_WORKERS=5` at commit 4a9ce2a on the signoff run of commit 478859b (the same views). With every source on, the transient lies 0.48 dB above the engine (standard error 0.48 dB). With the source alone it lies 0.95 dB below the engine's figure (standard error 0.16 dB) and 1.72 dB below the figure with the frozen denominator. Both are within the 1 dB tolerance, but the source-alone comparison is within it by only 0.05 dB, more than at slow, so the engine's view of the source's other bands reads higher still on this design.
+The typical corner of the current design is in `doc/noise_check.md`, made by `make noise-check NOISE_CHECK_WORKERS=5` at commit 4a9ce2a on the signoff run of commit 478859b (the same views). With every source on, the transient lies 0.48 dB above the engine (standard error 0.48 dB). With the source alone it lies 0.95 dB below the engine's figure (standard error 0.16 dB) and 1.72 dB below the figure with the frozen denominator. Both are within the 1 dB tolerance, but the source-alone comparison is within it by only 0.05 dB. A frozen view of the source's other bands that reads higher on this design than at slow on the first layout would give that, but no run has tested it.
 
 What the check does and does not test. It tests the frozen-LO assumption, the folding sum, the weighting of RT and the bleeders and the referral of the source's signal sidebands, against the real LO-driven block, with its capacitances at every folded band. It does not test the engine's noise densities themselves, since the transient takes them from the same frozen runs: a device whose noise the kit's model gets wrong, or a source that the static drive shorts (second review, case 4), would be wrong in both. RT is not held in the transient, so RT's share is checked. A pair transistor's base resistance noise is injected at its collector, so the path of that noise through the base network at the LO bands is not tested. The loads and the RF bias resistors (4% together) are not injected.
 
