@@ -24,7 +24,7 @@ The run below is `.ci/run` on a clean clone of commit 61ef1dc, with `parasitics 
 
 After the redesign for noise margin (the ΔVBE reference), a clean-clone `.ci/run` of commit a8498be with the same pinning took 44 min 35 s: install 30 s, tests 18.7 s, drc 20 s, lvs 13 s, pex 29 s, spec 2376 s, faults 244 s (both caught), SIGNOFF OPEN on the same pending rows. A `signoff run` on six other cores and a second clean-clone CI run of commit f2ac25f on six cores (17 min 57 s, green) ran beside it the whole time, so this figure is an upper one for an idle two-core machine.
 
-A clean-clone `.ci/run` of commit 0de6511 with the same pinning (`taskset -c 2,3`), and no other simulation on the machine, was green but took 68 min 56 s, over the 60 minute limit: install 71 s, tests 161 s (1718 passed, 3 listed misses, of which about 2 min are the two `make run` copies of tests/test_make.py), drc 28 s, lvs 9 s, pex 38 s, spec 3567 s and faults 326 s (both caught), SIGNOFF OPEN on the same pending rows. The benches' decks are the same as at a8498be, but on this day one conversion run at typ took 294 s against 156 s in the run of a8498be, and every bench was about as much slower, so the machine gave ngspice about half the speed. The cause was not found, and the limit is not met on such a machine. The spec step is the place to cut, since it holds 86% of the time.
+A clean-clone `.ci/run` of commit 0de6511 with the same pinning (`taskset -c 2,3`), and no other simulation on the machine, was green but took 68 min 56 s, over the 60 minute limit: install 71 s, tests 161 s (1718 passed, 3 listed misses, of which about 2 min are the two `make run` copies of tests/test_make.py), drc 28 s, lvs 9 s, pex 38 s, spec 3567 s and faults 326 s (both caught), SIGNOFF OPEN on the same pending rows. The benches' decks are the same as at a8498be, but on this day one conversion run at typ took 294 s against 156 s in the run of a8498be, and the spec step 3567 s against 2376 s, so ngspice ran at one half to two thirds of its earlier speed. The cause was not found, and the limit is not met on such a machine. The spec step is the place to cut, since it holds 86% of the time.
 
 The resistance raises the cost of every transient. One conversion run at typ took 172 s on the R and C netlist in a whole `signoff run` on eight cores and 80 s on the capacitance-only netlist of the same layout in `make compare-c`'s simulation with five jobs (commit 7c6f40a, from the times of each run folder's deck and result files), and 156 s in the two-core CI run above. The one-corner rows that the faults must fail (`supply_current_typ` and `conversion_gain_typ`) keep the faults at 228 s, against 836 s when each fault copy ran the conversion bench at five corners.
 
