@@ -5,15 +5,19 @@ from collections import namedtuple
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 # transient sampling, read by the bench templates
 WINDOW = 100e-9
 WINDOW_SAMPLES = 8192
 TIME_STEP = WINDOW / WINDOW_SAMPLES
 
-# linearize interpolates linearly between the solver's points. With ideal sources it read
-# a 2.41 GHz tone 0.3% low at ngspice's default maximum step and 0.02% low at TIME_STEP / 4.
-INTERPOLATION = "linearize"
+# The benches write the solver's own points, at most SOLVER_STEP apart, and the measurement puts
+# them on the TIME_STEP grid with a cubic spline. ngspice's linearize interpolates linearly instead,
+# which read the 2.41 GHz tone at the pins 0.35% low at a 12.2 ps step (gain 0.03 dB high) and 4.5%
+# low at 48.8 ps, while the spline read the same gain within 0.001 dB at 12.2, 18.3 and 24.4 ps.
+SOLVER_STEP = 2 * TIME_STEP
+STEP_TOLERANCE = 1e-3
 
 # (start, length) of one window for each lo or rf level, 12.5 ns apart so that the next level settles.
 # The conversion gain needs 100 ns at 10 MHz; the flatness is read at 40 MHz, where 25 ns is
@@ -161,10 +165,29 @@ def read_waveform(path):
         raise MeasureError(f"{path}: the file holds {len(rows)} rows of data, two or more are needed")
     data = np.array(rows)
     try:
-        grid_step(data[:, 0])
+        data = on_grid(data)
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
     return Waveform(path, tuple(names), data)
+
+
+def on_grid(data):
+    """The rows as they are when the time scale is uniform, else the solver's points on the TIME_STEP grid."""
+    time = data[:, 0]
+    try:
+        grid_step(time)
+        return data
+    except MeasureError as error:
+        if "not uniform" not in str(error):
+            raise
+    gaps = np.diff(time)
+    widest = int(np.argmax(gaps))
+    if gaps[widest] > SOLVER_STEP * (1 + STEP_TOLERANCE):
+        raise MeasureError(f"the solver stepped {gaps[widest] * 1e12:.4g} ps after {time[widest] * 1e9:.6g} ns, "
+                           f"more than the {SOLVER_STEP * 1e12:.4g} ps that the benches allow")
+    count = math.floor((time[-1] - time[0]) / TIME_STEP + GRID_TOLERANCE) + 1
+    grid = time[0] + TIME_STEP * np.arange(count)
+    return np.column_stack([grid, CubicSpline(time, data[:, 1:], axis=0)(grid)])
 
 
 # windows and tones
@@ -184,7 +207,7 @@ def grid_step(time):
     if offsets[worst] > GRID_TOLERANCE:
         raise MeasureError(f"the time scale is not uniform: the point at {time[worst]:.9g} s lies "
                            f"{offsets[worst]:.3g} steps off the grid of {step:.9g} s, the limit is "
-                           f"{GRID_TOLERANCE:g} (run {INTERPOLATION} before wrdata)")
+                           f"{GRID_TOLERANCE:g}")
     return step
 
 

@@ -30,7 +30,7 @@ def context(sizes, sizes_path):
     twotone_end = sum(measure.TWOTONE_WINDOWS[-1])
     values.update(lo_hz=measure.LO_FREQUENCY, rf_hz=measure.CONVERSION_RF, flatness_hz=measure.FLATNESS_RF,
                   twotone_hz=measure.TWOTONE_FUNDAMENTAL, twotone_dbm=measure.TWOTONE_LEVELS_DBM,
-                  step_s=measure.TIME_STEP, conversion_window=measure.CONVERSION_WINDOWS[0],
+                  step_s=measure.SOLVER_STEP, conversion_window=measure.CONVERSION_WINDOWS[0],
                   conversion_stop_s=conversion_end, twotone_stop_s=twotone_end)
     lo = sizes["bench"]["lo_amplitude_v"]
     values["lo_steps"] = steps([lo * 10 ** (db / 20) for db in measure.LO_STEPS_DB], measure.CONVERSION_WINDOWS)

@@ -252,8 +252,8 @@ def signal_deck(header, netlist, source_peak, rf_amplitude):
                                  header, netlist),
                       *frozen.running_bench(source_peak, rf_amplitude, measure.CONVERSION_RF), "",
                       ".control", "set wr_singlescale", "set wr_vecnames",
-                      f"tran {measure.TIME_STEP:.10g} {start + length:.10g}",
-                      f"linearize {probes}", f"wrdata signal.txt {probes}", ".endc", ".end", ""])
+                      f"tran {measure.SOLVER_STEP:.10g} {start + length:.10g}",
+                      f"wrdata signal.txt {probes}", ".endc", ".end", ""])
 
 
 def signal_level(folder, header, netlist, source_peak, rf_amplitude):

@@ -132,7 +132,7 @@ def test_sampling_constants():
     assert measure.WINDOW == 100e-9
     assert measure.WINDOW_SAMPLES == 8192
     assert measure.TIME_STEP * 8192 == measure.WINDOW
-    assert measure.INTERPOLATION == "linearize"
+    assert measure.SOLVER_STEP == 2 * measure.TIME_STEP
 
 
 def test_frequency_plan():
@@ -317,6 +317,56 @@ def test_reads_named_columns(tmp_path):
     assert list(waveform.differential("v(outp)", "v(outn)")) == [3.5, -2.75, -4.0]
 
 
+def solver_points(stop, frequency, amplitude, widest=None, seed=3):
+    """Irregular points at most SOLVER_STEP apart, as ngspice writes them, of a sine at frequency."""
+    generator = np.random.default_rng(seed)
+    steps = measure.SOLVER_STEP * generator.uniform(0.55, 1.0, size=int(stop / measure.SOLVER_STEP * 2))
+    if widest is not None:
+        steps[len(steps) // 2] = widest
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    time = time[time <= stop]
+    return time, amplitude * np.sin(2 * math.pi * frequency * time)
+
+
+def write_columns(path, time, *columns):
+    rows = [" time v(a)"] + [f" {t:.12e} " + " ".join(f"{value:.12e}" for value in values)
+                             for t, *values in zip(time, *columns)]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_solver_points_are_put_on_the_grid(tmp_path):
+    time, values = solver_points(160e-9, measure.CONVERSION_RF, 2e-3)
+    waveform = measure.read_waveform(write_columns(tmp_path / "raw.txt", time, values))
+    assert measure.grid_step(waveform.time) == pytest.approx(measure.TIME_STEP, rel=1e-9)
+    assert waveform.time[0] == 0 and waveform.time[-1] <= time[-1]
+    read = measure.tone(waveform.time, waveform.column("v(a)"), measure.CONVERSION_RF, NOMINAL).amplitude
+    assert read == pytest.approx(2e-3, rel=1e-4)
+
+
+def test_the_spline_reads_the_rf_tone_where_linear_interpolation_reads_it_low(tmp_path):
+    # hand estimate: linear interpolation between points h apart keeps about 1 - (2 pi f h)^2 / 12 of a tone
+    time, values = solver_points(160e-9, measure.CONVERSION_RF, 1.0)
+    grid = np.arange(0, 160e-9, measure.TIME_STEP)
+    linear = measure.tone(grid, np.interp(grid, time, values), measure.CONVERSION_RF, NOMINAL).amplitude
+    spline = measure.read_waveform(write_columns(tmp_path / "raw.txt", time, values))
+    cubic = measure.tone(spline.time, spline.column("v(a)"), measure.CONVERSION_RF, NOMINAL).amplitude
+    mean_step = np.mean(np.diff(time))
+    assert 1 - linear == pytest.approx((2 * math.pi * measure.CONVERSION_RF * mean_step) ** 2 / 12, rel=0.5)
+    assert abs(cubic - 1) < 1e-4 < 1 - linear
+
+
+@pytest.mark.parametrize("factor, passes", [(1.0009, True), (1.0011, False)])
+def test_solver_step_limit(tmp_path, factor, passes):
+    time, values = solver_points(160e-9, 10e6, 1.0, widest=factor * measure.SOLVER_STEP)
+    path = write_columns(tmp_path / "raw.txt", time, values)
+    if passes:
+        measure.read_waveform(path)
+    else:
+        with pytest.raises(MeasureError, match="the solver stepped 24.44 ps after"):
+            measure.read_waveform(path)
+
+
 BAD_FILES = {
     "empty": ("", "is empty"),
     "blank": ("\n  \n", "is empty"),
@@ -329,7 +379,7 @@ BAD_FILES = {
     "not finite": ("time v(a)\n0 1\n1e-9 nan\n", "line 3: 'nan' is not a finite number"),
     "repeated name": ("time v(a) time v(b)\n0 1 0 2\n1e-9 1 1e-9 2\n", "names time more than once"),
     "time only": ("time\n0\n1e-9\n", "only the time scale"),
-    "not uniform": ("time v(a)\n0 1\n1e-9 1\n3e-9 1\n", "not uniform"),
+    "solver step too long": ("time v(a)\n0 1\n1e-9 1\n3e-9 1\n", "the solver stepped 2000 ps after 1 ns"),
     "not increasing": ("time v(a)\n0 1\n1e-9 1\n1e-9 1\n", "does not increase"),
 }
 

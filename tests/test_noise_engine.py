@@ -414,10 +414,10 @@ def test_ideal_cell_matches_the_hand_result(tmp_path):
         if name != "source":
             assert np.sum(bands[name]) == pytest.approx(value, rel=2e-3), name
 
-    # the source's signal sidebands are referred to the transient, which reads the 2.41 GHz tone at
-    # the pins about 0.3% low between the solver's points (measure.INTERPOLATION), so 0.03 dB high
+    # the source's signal sidebands are referred to the transient, which the ideal cell, with no pole at
+    # 2.41 GHz, must give as the static gain; linearize read the tone 0.3% low here, 0.6% in power
     ratio = 10 ** ((result["signal_gain_db"] - result["static_gain_db"]) / 10)
-    assert ratio == pytest.approx(1.006, abs=0.004)
+    assert ratio == pytest.approx(1.0, abs=0.001)
     assert np.sum(bands["source"][2]) == pytest.approx(signal * ratio, rel=2e-3)
     assert np.sum(np.delete(bands["source"], 2, axis=0)) == pytest.approx(groups["source"] - signal, rel=2e-3)
     assert result["nf_dsb_db"] == pytest.approx(10 * math.log10((total + signal * (ratio - 1)) / (signal * ratio)),
