@@ -6,7 +6,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 TIMED := scripts/timed
 
-.PHONY: run check setup kit netlist layout test signoff pending views op figures crosscheck noise-check compare-c clean
+.PHONY: run check setup kit netlist layout reduced test signoff pending views op figures crosscheck noise-check compare-c compare-decks clean
 
 run: setup kit
 	$(MAKE) --no-print-directory netlist
@@ -17,6 +17,7 @@ check: setup
 	@mkdir -p build && rm -f build/steps.txt
 	$(TIMED) netlist $(MAKE) --no-print-directory netlist
 	$(TIMED) layout $(MAKE) --no-print-directory layout
+	$(TIMED) reduced $(MAKE) --no-print-directory reduced
 	$(TIMED) tests $(MAKE) --no-print-directory test
 	$(TIMED) signoff $(MAKE) --no-print-directory signoff; status=$$?; \
 	$(MAKE) --no-print-directory pending; cat build/steps.txt; exit $$status
@@ -52,10 +53,16 @@ layout: kit build/cells/bhmix.spice
 build/cells/bhmix.spice: $(SIZES) $(wildcard irismixsizer/templates/*.j2) irismixsizer/netlist.py irismixsizer/sizes.py | setup
 	$(PY) -m irismixsizer.cli netlist $(SIZES) --out build
 
+# Magic's resistance and capacitance extraction of the drawn layout, with the parasitic resistors that the
+# rest of their net bypasses dropped; signoff simulates this netlist (extracted in signoff/bhmix.toml)
+reduced: setup kit
+	signoff extract signoff/bhmix.toml
+	$(PY) -m irismixsizer.cli reduce build/extracted/bhmix.spice --out build/reduced/bhmix.spice
+
 test: setup kit
 	$(PY) -m pytest -q tests
 
-signoff: kit
+signoff: kit reduced
 	signoff run signoff/bhmix.toml
 
 pending:
@@ -86,7 +93,7 @@ clean:
 # sign-off's R and C figures; needs `make layout` first, outside CI
 compare-c: kit
 	@grep -q '^parasitics = "rc"' signoff/bhmix.toml || { echo "compare-c: signoff/bhmix.toml has no parasitics = \"rc\" line" >&2; exit 1; }
-	@mkdir -p build && sed '/^parasitics = "rc"/d' signoff/bhmix.toml > build/bhmix_c.toml
+	@mkdir -p build && sed '/^parasitics = "rc"/d; /^extracted = /d' signoff/bhmix.toml > build/bhmix_c.toml
 	signoff run build/bhmix_c.toml --only drc,lvs,pex
 	signoff sim build/bhmix_c.toml conversion -j 2
 
@@ -100,3 +107,20 @@ noise-check: setup kit
 	$(PY) -m irismixsizer.noise_check --run $(NOISE_CHECK_RUN) --corner $(NOISE_CHECK_CORNER) --seeds 4 \
 		--source-seeds 3 --length-ns 1000 --workers $(NOISE_CHECK_WORKERS) --out build/noise_check_$(NOISE_CHECK_CORNER) \
 		--doc $(NOISE_CHECK_DOC)
+
+# the bench figures of the tree against the decks of commit REF on Magic's unreduced netlist, at typ and slow,
+# outside CI; writes doc/compare_decks.md and fails when a figure moves more than its tolerance
+REF ?= 7954141
+COMPARE_JOBS ?= 2
+COMPARE_SIM := conversion twotone noise --corner typ,slow -j $(COMPARE_JOBS)
+compare-decks: setup kit
+	rm -rf build/compare && git worktree prune
+	@mkdir -p build/compare
+	git worktree add --detach build/compare/ref $(REF)
+	ln -s $(CURDIR)/$(VENV) build/compare/ref/$(VENV)
+	$(MAKE) -C build/compare/ref --no-print-directory -o $(VENV)/.installed netlist layout
+	cd build/compare/ref && signoff sim signoff/bhmix.toml $(COMPARE_SIM) --out build/compare/ref_run
+	$(MAKE) --no-print-directory netlist layout reduced
+	signoff sim signoff/bhmix.toml $(COMPARE_SIM) --out build/compare/new_run
+	$(PY) -m irismixsizer.cli compare build/compare/ref/build/compare/ref_run build/compare/new_run \
+		--out doc/compare_decks.md

@@ -21,11 +21,32 @@ def main(argv=None):
     cross.add_argument("--out", default="doc/crosscheck.md")
     cross.add_argument("--corners", default="typ,slow,fast,slow_lowres,fast_highres",
                        help="comma-separated corners of the run")
+    decks = commands.add_parser("compare", help="compare the bench figures of two signoff sim run folders")
+    decks.add_argument("reference", help="run folder of the reference decks")
+    decks.add_argument("new", help="run folder of the decks under test")
+    decks.add_argument("--corners", help="comma-separated corners, at least typ,slow (default typ,slow)")
+    decks.add_argument("--out", help="generated document (default doc/compare_decks.md)")
+    shrink = commands.add_parser("reduce", help="drop the bypassed parasitic resistors of an extracted netlist")
+    shrink.add_argument("netlist")
+    shrink.add_argument("--out", required=True)
     args = parser.parse_args(argv)
+
+    if args.command == "reduce":
+        from . import reduce
+        return reduce.main([args.netlist, "--out", args.out])
 
     if args.command == "crosscheck":
         from . import crosscheck
         return crosscheck.main(["--run", args.run, "--out", args.out, "--corners", args.corners])
+
+    if args.command == "compare":
+        from . import compare
+        forwarded = [args.reference, args.new]
+        if args.corners is not None:
+            forwarded += ["--corners", args.corners]
+        if args.out is not None:
+            forwarded += ["--out", args.out]
+        return compare.main(forwarded)
 
     if args.command == "theory":
         from . import theory_cli

@@ -10,7 +10,7 @@ irismixsizer sizes a balanced bipolar harmonic mixer from the closed-form analys
 | [doc/theory.md](doc/theory.md) | the paper's analysis by two routes, and the figures in `doc/figures/` |
 | [doc/crosscheck.md](doc/crosscheck.md) | bench figures against their second routes (generated) |
 | [doc/noise_check.md](doc/noise_check.md), [doc/noise_check_slow.md](doc/noise_check_slow.md) | the noise engine against a transient with trnoise sources and the real LO, at the typical and slow corners (generated) |
-| [doc/design_review.rst](doc/design_review.rst) | the findings of both reviews of the plan and what covers each |
+| [doc/design_review.rst](doc/design_review.rst) | the findings of the reviews of the plan and of the first landed layout, the crossings probe, and what covers each |
 | [doc/ci_budget.md](doc/ci_budget.md) | measured time of every CI step |
 
 ## Set-up and use
@@ -23,18 +23,20 @@ The first two commands start from a fresh clone and do all the set-up (a virtual
 | `make check` | the test command: renders every netlist and layout from source, runs the tests, runs `signoff run signoff/bhmix.toml` whole, prints `signoff/pending` and the time of every step, and fails when signoff fails | nothing |
 | `make netlist` | renders the cell netlist and the benches into `build/` | nothing |
 | `make layout` | draws `build/gds/bhmix.gds` from the rendered netlist | nothing |
+| `make reduced` | extracts the drawn layout with Magic (resistance and capacitance) and drops the parasitic resistors that the rest of their net bypasses, into `build/reduced/bhmix.spice`, the netlist that signoff simulates | `make layout` |
 | `make op` | the conversion bench of `make run` alone, in `build/op` | nothing |
 | `make test` | the tests | nothing |
-| `make signoff` | `signoff run signoff/bhmix.toml` on the committed views and the drawn layout, in `build/signoff/bhmix` | `make layout` |
+| `make signoff` | `make reduced`, then `signoff run signoff/bhmix.toml` on the committed views and the drawn layout, in `build/signoff/bhmix` | `make layout` |
 | `make views` | copies the rendered netlist and benches over the committed ones in `cells/` and `benches/`, after a change of sizes or templates | nothing |
 | `make figures` | rewrites the paper's figures and tables in `doc/figures` | nothing |
 | `make crosscheck` | compares the gain and IIP3 of a signoff run with their second routes at all five corners and writes `doc/crosscheck.md` (doc/benches.md, Second routes) | `make signoff` |
 | `make noise-check` | compares the noise engine with a transient of the extracted block in which trnoise sources stand for the dominant devices and the RF source, at the corner `NOISE_CHECK_CORNER` (typ) of the run `NOISE_CHECK_RUN` (`build/signoff/bhmix`) with `NOISE_CHECK_WORKERS` (2) runs at a time (doc/noise.md, Check with trnoise and the real LO) | `make signoff` |
+| `make compare-decks` | runs the conversion, two-tone and noise benches at typ and slow on the tree and on the decks of commit `REF` (7954141) with Magic's unreduced netlist, and writes `doc/compare_decks.md`, which fails any figure that moved more than its tolerance (doc/ci_budget.md, Reduced netlist and step) | nothing |
 | `make compare-c` | the conversion bench on a capacitance-only extraction of the drawn layout, for comparison with the sign-off's resistance and capacitance figures | `make layout` |
 | `make pending` | prints the open rows of `signoff/pending` | nothing |
 | `make clean` | removes `build/` | nothing |
 
-`.ci/run` installs what it needs and then runs `make check`. `make crosscheck`, `make noise-check`, `make compare-c` and `make figures` run outside CI. `make run` and `make op` simulate what the sizes give, while `make signoff` and `make check` simulate the committed views, which signoff's rebuilt check holds equal to a fresh render. `irismixsizer theory` prints the paper's worked examples and writes its figures to `build/figures`.
+`.ci/run` installs what it needs and then runs `make check`. `make crosscheck`, `make noise-check`, `make compare-c`, `make compare-decks` and `make figures` run outside CI. `make run` and `make op` simulate what the sizes give, while `make signoff` and `make check` simulate the committed views, which signoff's rebuilt check holds equal to a fresh render. `irismixsizer theory` prints the paper's worked examples and writes its figures to `build/figures`.
 
 ## Tools that the project needs
 
