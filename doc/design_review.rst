@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design work started, and a second review read the plan and the specification later. Each finding below names its failing case, the fix that the plan or the design took, and the test or run that covers it. Where the covering part is not built yet, the row names the pending row or the issue that adds it.
+The plan was reviewed three times, once before design work started, once from the plan and the specification, and once more for the trim and the CI budget after the redrawn layout landed. The first landed layout had a review of its own, and a crossings probe ran the landed block at the ends of an industrial temperature range. Each finding below names its failing case, the fix that the plan or the design took, and the test or run that covers it. Where the covering part is not built yet, the row names the pending row or the issue that adds it.
 
 First review
 ------------
@@ -143,3 +143,59 @@ The block as it first landed (commit eeca050, every row met with capacitance-onl
      - The noise bench refers the source's signal sidebands to the conversion of its own transient with the real LO and prints ``signal_gain_db`` beside ``static_gain_db``. A closed-form test with a 1 dB input pole at 2.41 GHz fails with the old denominator, ``make crosscheck`` compares the gain used with the conversion bench at five corners within 0.2 dB, and the trnoise check injects the RF source (``doc/noise_check_slow.md``). With the layout of this review extracted with resistance, nf_dsb read 13.86 to 15.60 dB, and after the redesign 13.47 to 14.83 dB (commit a8498be). It stays open in ``signoff/pending``.
 
 A trim DAC tapped at the RT pins of the first layout would have seen 55 to 60 Ω of wire beside 25 Ω of RT. The RT end pads of the redrawn layout leave Metal2 to Metal4 free at their outer ends for separate force and sense lines, and the DAC itself is not built yet (pending ``block:trim_dac``).
+
+Review of the trim plan and the CI budget
+-----------------------------------------
+
+After commit 7954141 the trim DAC, its controller, the 40-sample rows and the CI budget were reviewed again from the requirements, the plan and the three issues built on it. The cases were worked with numpy and the kit's model files, without simulation. The trim DAC and its controller are not built yet, so no case below has been run on the block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 54
+
+   * - #
+     - Case
+     - State
+     - What was done
+   * - 17
+     - With a fractional ideal code such as u = 32.3, a half-LSB cell that adds in the direction of the code during the search makes the SAR return floor(u − ½), here 31. Once TRIMH falls, 1.3 codes (about 0.3 mV at the RF input) are left, and 80 to 88% of the samples would miss 0.15 mV.
+     - not built yet
+     - The direction is reversed in the plan. With TRIMH high the DAC is shifted half a code towards lower codes, so the search returns round(u). Issue 20, "The 6-bit trim DAC in the block", carries the TRIMH input and this direction. Issue 21, "The SAR controller in the same deck, and the trim at every corner", places trim_applied points at u = k + 0.3 and k + 0.7, which tell round, floor and floor(u − ½) apart.
+   * - 18
+     - The output node settles with a time constant of about 1 ns (750 Ω with 64 collectors and a bleeder drain). For a 2.2σ sample at u = 16.8, a decision slot of a few LO periods after a 16-code step still reads 27 to 37% of the previous step, so bit 4 is cleared wrongly and 1.8 codes are left.
+     - not built yet
+     - The plan now makes each decision wait at least five time constants of the whole chain, the output node and the bench's filter together, before it averages whole LO periods, or adds one redundant decision. Issue 21, "The SAR controller in the same deck, and the trim at every corner", holds the controller's decision timing and places trim_applied points just past codes 16, 24, 32, 40 and 48 and near both end codes.
+   * - 19
+     - At slow and fast_highres a fixed injected current moves I·RT by 7 to 10% with the rppd corner, while the DAC's LSB, which follows the rppd-referred bias, does not. A point placed at u = 62.4 at typ then lands past code 63, and trim_applied fails on the bench alone.
+     - not built yet
+     - The plan now sets each applied point for each corner, as a target in codes times that corner's LSB from the dac bench, or injects it through an rppd copy that tracks RT. Issue 21, "The SAR controller in the same deck, and the trim at every corner", sets the trim_applied points this way at every corner.
+   * - 20
+     - On two cores at 0.93 s per simulated ns, a trim sample of 240 ns (100 ns of bias drift after the LO starts, settled decisions, a residual and a 100 ns IIP2 window) costs 224 s, and 40 samples take 75 min. With the measured levers (1.6 from the step and 3 from merged fingers) the whole CI stays near 47 min on a quiet machine, which goes past the hour on a machine at two thirds of that speed. The DAC's own instances are not in that figure.
+     - open until issue 16 lands
+     - Issue 16 measures the cost of every bench on the extracted netlist and records it in doc/ci_budget.md.
+   * - 21
+     - Take a sample with 1.8 mV of pair offset and 0.3 mV of load offset. After trim, the γ that produces IM2 is the one that cancels the load offset, not the pair offset before trim, so an IIP2 predicted from the pre-trim γ is 15.6 dB off and cannot catch a factor of 2.
+     - not built yet
+     - The second route for IIP2 now takes the pair offset from the final code's dc with the LO on and with the LO off. Issue 22, "Residual offset and IIP2 after trim over the 40-sample mismatch set", covers it.
+   * - 22
+     - The kit's sg13_lv subcircuit draws l and w mismatch once for each instance. In a reduced netlist with N fingers merged, the L mismatch grows by √N and the W mismatch shrinks by √N, and the removed instances shift the later random draws, so the same seed gives another 40-sample set. A nominal comparison cannot show either effect.
+     - open until issue 16 lands
+     - Issue 16 measures the cost of every bench on the extracted netlist and records it in doc/ci_budget.md. The sign-off netlist keeps every device as Magic drew it, so the Monte Carlo draws the same instances as Magic's netlist.
+
+Crossings probe of the landed block
+-----------------------------------
+
+Before the crossings study was planned in full, the conversion bench was run on the netlist of commit 7954141 extracted with resistance and capacitance, at the ends of an industrial temperature range, through the ``--at temp`` and ``--at vdd`` options of ``signoff sim``. The case below is a measured failure of the block, not an estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 54
+
+   * - #
+     - Case
+     - State
+     - What was done
+   * - 23
+     - The gain falls to 3.0 dB at typ, 70 °C and 1.08 V, and to −3.2 dB with 4.35 mA at fast, 85 °C and 1.08 V. At typ, 85 °C and 1.2 V it is 5.6 dB with 4.0 mA. The PTAT IQ raises IQ RL by about 3 mV/K at the outputs until the pairs saturate. At −40 °C and 1.08 V the slow corners keep 10.3 dB, but the emitter node falls to 0.126 V and the tail VDS to 0.07 V.
+     - open
+     - The plan now sets a temperature range of −40 °C to +85 °C for the project and asks for a bias that holds the output dc and the emitter headroom over that range, with the supply current under 4 mA at +85 °C. The failing crossing cases are kept as rows. Issue 17, "The crossings: a bias that keeps the block working from −40 °C to +85 °C", covers it.
