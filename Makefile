@@ -55,9 +55,13 @@ build/cells/bhmix.spice: $(SIZES) $(wildcard irismixsizer/templates/*.j2) irismi
 
 # Magic's resistance and capacitance extraction of the drawn layout, with the parasitic resistors that the
 # rest of their net bypasses dropped; signoff simulates this netlist (extracted in signoff/bhmix.toml)
-reduced: setup kit
-	signoff extract signoff/bhmix.toml
-	$(PY) -m irismixsizer.cli reduce build/extracted/bhmix.spice --out build/reduced/bhmix.spice
+reduced: build/reduced/bhmix.spice
+
+# signoff extract gives the configured netlist where one is set, so Magic's own comes from a copy without it
+build/reduced/bhmix.spice: build/gds/bhmix.gds signoff/bhmix.toml irismixsizer/reduce.py | setup kit
+	@mkdir -p build && sed '/^extracted = /d' signoff/bhmix.toml > build/bhmix_magic.toml
+	signoff extract build/bhmix_magic.toml
+	$(PY) -m irismixsizer.cli reduce build/extracted/bhmix.spice --out $@
 
 test: setup kit
 	$(PY) -m pytest -q tests

@@ -26,6 +26,9 @@ class InputError(ReduceError):
 def parse(text, source="the netlist"):
     """Lines of a flat extracted subcircuit, with the parasitic resistors as (line index, a, b, ohm)."""
     lines = text.splitlines()
+    # signoff extract returns the configured netlist where one is set, which must not be reduced again
+    if not any(line.startswith("*") and "extracted by Magic" in line for line in lines[:3]):
+        raise InputError(f"{source} does not begin with Magic's '* CELL, extracted by Magic' line")
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise InputError(f"{source} holds no .subckt line")
     if not any(line.lower().startswith(".ends") for line in lines):

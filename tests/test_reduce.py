@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def netlist(*resistors, devices=("X1 a n2 VSS sg13_lv_nmos w=1u l=1u", "X2 b n2 VSS sg13_lv_nmos w=1u l=1u")):
-    lines = ["* test cell", ".subckt cell a b VSS", *devices]
+    lines = ["* cell, extracted by Magic", ".subckt cell a b VSS", *devices]
     lines += [f"R{number} {a} {b} {ohm:g}" for number, (a, b, ohm) in enumerate(resistors)]
     lines += ["C0 a VSS 1e-15", ".ends cell", ""]
     return "\n".join(lines)
@@ -113,8 +113,11 @@ def test_a_garbled_resistor_fails_with_its_line(line, message):
     assert "in.spice: line 7" in str(raised.value)
 
 
-@pytest.mark.parametrize("text, message", [("", "no .subckt"), ("* only a comment\n", "no .subckt"),
-                                           (".subckt cell a\nR1 a b 1\n", "no .ends")])
+@pytest.mark.parametrize("text, message", [("", "extracted by Magic"),
+                                           ("* bhmix, extracted by the project\n.subckt cell a\n.ends\n",
+                                            "extracted by Magic"),
+                                           ("* cell, extracted by Magic\n", "no .subckt"),
+                                           ("* cell, extracted by Magic\n.subckt cell a\nR1 a b 1\n", "no .ends")])
 def test_a_netlist_without_its_subcircuit_fails(text, message):
     with pytest.raises(ReduceError, match=message):
         reduce.reduce(text)
