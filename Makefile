@@ -113,7 +113,8 @@ noise-check: setup kit
 		--doc $(NOISE_CHECK_DOC)
 
 # the bench figures of the tree against the decks of commit REF on Magic's unreduced netlist, at typ and slow,
-# outside CI; writes doc/compare_decks.md and fails when a figure moves more than its tolerance
+# outside CI; writes doc/compare_decks.md and fails when a figure moves more than its tolerance. signoff sim
+# exits 1 on a missed row (nf_dsb at slow), so the comparison, which fails on any figure missing, judges the runs.
 REF ?= 7954141
 COMPARE_JOBS ?= 2
 COMPARE_SIM := conversion twotone noise --corner typ,slow -j $(COMPARE_JOBS)
@@ -123,8 +124,8 @@ compare-decks: setup kit
 	git worktree add --detach build/compare/ref $(REF)
 	ln -s $(CURDIR)/$(VENV) build/compare/ref/$(VENV)
 	$(MAKE) -C build/compare/ref --no-print-directory -o $(VENV)/.installed netlist layout
-	cd build/compare/ref && signoff sim signoff/bhmix.toml $(COMPARE_SIM) --out build/compare/ref_run
+	-cd build/compare/ref && signoff sim signoff/bhmix.toml $(COMPARE_SIM) --out build/compare/ref_run
 	$(MAKE) --no-print-directory netlist layout reduced
-	signoff sim signoff/bhmix.toml $(COMPARE_SIM) --out build/compare/new_run
+	-signoff sim signoff/bhmix.toml $(COMPARE_SIM) --out build/compare/new_run
 	$(PY) -m irismixsizer.cli compare build/compare/ref/build/compare/ref_run build/compare/new_run \
 		--out doc/compare_decks.md

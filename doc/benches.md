@@ -13,7 +13,7 @@ Every bench is an ngspice deck rendered from a template in `irismixsizer/templat
 
 ## Sampling
 
-The transient step is 100 ns / 8192 = 12.20703125 ps, and `linearize` puts every waveform on that grid before `wrdata` writes it. Each figure is taken over a 100 ns window, which holds a whole number of periods of every tone used (10 to 50 MHz, 1.2 GHz, 2.41, 2.43 and 2.44 GHz), so a single DFT bin gives each tone without leakage. A window that is not coherent, not on the grid or not inside the file stops the measurement.
+The benches limit ngspice's step to 24.4140625 ps and write the solver's own points. The measurement puts them on a grid of 100 ns / 8192 = 12.20703125 ps with a cubic spline, and refuses a file in which the solver stepped further. `linearize`, which interpolates linearly, read the 2.41 GHz tone at the pins 0.35% low at a 12.2 ps step, so the gains recorded up to commit 7954141 read about 0.03 dB high, while the spline gave the same gain within 0.001 dB at 12.2, 18.3 and 24.4 ps (doc/ci_budget.md, Step and sampling). Each figure is taken over a 100 ns window, which holds a whole number of periods of every tone used (10 to 50 MHz, 1.2 GHz, 2.41, 2.43 and 2.44 GHz), so a single DFT bin gives each tone without leakage. A window that is not coherent, not on the grid or not inside the file stops the measurement.
 
 | Bench | Windows (start, length) | Levels | Run length |
 |---|---|---|---|
@@ -40,6 +40,8 @@ The two-tone levels run from the highest down. The IM3 of the lowest level lies 
 | twotone | `slope_fund`, `slope_im3`, `slope_im2` | free-fit slopes, so that a bad point shows |
 | startup | `startup_fast_idd_pct`, `startup_fast_vb_mv` | supply current and VB averaged from 3.8 to 4.0 µs after VDD starts a 20 ns ramp from 0 V, against the dc solution |
 | startup | `startup_slow_idd_pct`, `startup_slow_vb_mv` | the same, averaged from 5.8 to 6.0 µs after VDD starts a 2 µs ramp |
+
+The start-up runs have no LO, so their steps are limited to 5 ns and 20 ns only. At 1 ns and 4 ns the four figures at typ were the same to the last printed digit (9.16e-5 % and 0.001 mV), and the bench took four times as long.
 
 A free-fit slope more than 0.25 from its order stops the fit. For IM3 that fails the bench. For IM2 the figure is left out with the reason in the post log, because a block without mismatch puts IM2 near the simulator's floor, and no row reads `twotone.iip2_dbm` (the IIP2 row comes from the trim bench with mismatch).
 

@@ -1,6 +1,6 @@
 # Noise engine and DSB NF
 
-ngspice has no periodic noise analysis, so `irismixsizer.noise_engine` freezes the LO. LOA and LOB are held at VB + V_LO cos θ_k through 1 H inductors whose loops return to VB, at 16 phases over half an LO period. The inductors are open at 10 MHz and at every folded band, so RT, the LO coupling capacitors and the LO port keep their own impedance and noise. VB is not held. It stays on its own generator and decoupling. At each phase one ngspice run (sparse solver and one thread) does `.noise` at 10 MHz with the contribution of every device, and `.ac` runs that give the gain envelope from RFP−RFN to the output and the transfer of four paths at f_b and at n f_LO ± f_b for n = 1 to 15. The phases are spread over two worker processes, each in its own run folder.
+ngspice has no periodic noise analysis, so `irismixsizer.noise_engine` freezes the LO. LOA and LOB are held at VB + V_LO cos θ_k through 1 H inductors whose loops return to VB, at 16 phases over half an LO period. The inductors are open at 10 MHz and at every folded band, so RT, the LO coupling capacitors and the LO port keep their own impedance and noise. VB is not held. It stays on its own generator and decoupling. At each phase one ngspice run (sparse solver, one thread, and `noopiter`, since Newton's direct iterations did not reach a frozen operating point and each analysis fell back to gmin stepping after 100 of them) does `.noise` at 10 MHz with the contribution of every device, and `.ac` runs that give the gain envelope from RFP−RFN to the output and the transfer of four paths at f_b and at n f_LO ± f_b for n = 1 to 15. The phases are spread over two worker processes, each in its own run folder.
 
 Devices are grouped by their model and the nets of their terminals in the cell netlist, so the grouping works on the extracted netlist, where instances are renumbered. The groups are pairs, bleeders (PMOS and source resistors), tails (NMOS and degeneration), loads, RT, bias (everything else in the cell, the VB replica and the HBT dummies included), RF bias resistors, source (the 50 Ω RF source), LO port (the bench's 50 Ω source and termination), bench load (the 20 kΩ across the outputs) and wiring (parasitic resistors). The device contributions must add up to ngspice's total within 1e-6, or the run fails.
 
@@ -31,7 +31,7 @@ Each bench run therefore starts with a transient of the block with the real LO a
 
 ## Command bench
 
-The bench reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR and prints `nf_dsb_db`, `nf_ssb_db`, `output_nv` (total output noise in nV/√Hz), `share_<group>_pct` for every group, `lo_peak_mv`, `static_gain_db` and `signal_gain_db`. It exits with 1 when ngspice is missing, a run fails or prints an error, a raw file is missing or garbled, the LO reaches the bases with less than 1 mV, or a device cannot be placed in a group. No run has a wall-clock limit, since ngspice's own iteration counts bound every operating point and time step. Raw files are read through spicelib. The frozen runs write them as ascii, because the kit's PSP model names two flicker entries of each MOS alike, which spicelib reads from an ascii file but refuses in a binary one. One corner took about 90 s in a `signoff run` on eight cores, 50 s of which were the transient. The entry for signoff/bhmix.toml is:
+The bench reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR and prints `nf_dsb_db`, `nf_ssb_db`, `output_nv` (total output noise in nV/√Hz), `share_<group>_pct` for every group, `lo_peak_mv`, `static_gain_db` and `signal_gain_db`. It exits with 1 when ngspice is missing, a run fails or prints an error, a raw file is missing or garbled, the LO reaches the bases with less than 1 mV, or a device cannot be placed in a group. No run has a wall-clock limit, since ngspice's own iteration counts bound every operating point and time step. Raw files are read through spicelib. The frozen runs write them as ascii, because the kit's PSP model names two flicker entries of each MOS alike, which spicelib reads from an ascii file but refuses in a binary one. The time of each corner's run is in doc/ci_budget.md. The entry for signoff/bhmix.toml is:
 
 ```toml
 [[bench]]
