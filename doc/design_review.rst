@@ -171,16 +171,16 @@ After commit 7954141 the trim DAC, its controller, the 40-sample rows and the CI
      - The plan now sets each applied point for each corner, as a target in codes times that corner's LSB from the dac bench, or injects it through an rppd copy that tracks RT. Issue 21, "The SAR controller in the same deck, and the trim at every corner", sets the trim_applied points this way at every corner.
    * - 20
      - On two cores at 0.93 s per simulated ns, a trim sample of 240 ns (100 ns of bias drift after the LO starts, settled decisions, a residual and a 100 ns IIP2 window) costs 224 s, and 40 samples take 75 min. With the measured levers (1.6 from the step and 3 from merged fingers) the whole CI stays near 47 min on a quiet machine, which goes past the hour on a machine at two thirds of that speed. The DAC's own instances are not in that figure.
-     - open until issue 16 lands
-     - Issue 16 measures the cost of every bench on the extracted netlist and records it in doc/ci_budget.md.
+     - open
+     - Issue 16, "CI inside 30 minutes on two cores, with room for the trim's 40 samples", cut the cost of a simulated nanosecond by 2.1 to 3.1 times without moving any figure of typ and slow beyond its tolerance (``doc/compare_decks.md``): bypassed parasitic resistors dropped from Magic's netlist, a 24.4 ps step with the solver's points put on the grid by a cubic spline, ``noopiter`` in the frozen noise phases, and shorter start-up steps. A clean-clone ``.ci/run`` of commit 86ba125 on two cores took 18 min 49 s. A probe of one trim sample with a stand-in DAC and XSPICE controller is 377.5 ns long, because OUTP − OUTN settles in up to 172.5 ns with mismatch, and it costs about 174 s in CI terms, so the forecast for the whole CI with the trim benches is about 130 min. The miss stands in ``doc/ci_budget.md`` (Forecast with the trim benches) with the drift of VB as its main cause.
    * - 21
      - Take a sample with 1.8 mV of pair offset and 0.3 mV of load offset. After trim, the γ that produces IM2 is the one that cancels the load offset, not the pair offset before trim, so an IIP2 predicted from the pre-trim γ is 15.6 dB off and cannot catch a factor of 2.
      - not built yet
      - The second route for IIP2 now takes the pair offset from the final code's dc with the LO on and with the LO off. Issue 22, "Residual offset and IIP2 after trim over the 40-sample mismatch set", covers it.
    * - 22
      - The kit's sg13_lv subcircuit draws l and w mismatch once for each instance. In a reduced netlist with N fingers merged, the L mismatch grows by √N and the W mismatch shrinks by √N, and the removed instances shift the later random draws, so the same seed gives another 40-sample set. A nominal comparison cannot show either effect.
-     - open until issue 16 lands
-     - Issue 16 measures the cost of every bench on the extracted netlist and records it in doc/ci_budget.md. The sign-off netlist keeps every device as Magic drew it, so the Monte Carlo draws the same instances as Magic's netlist.
+     - fixed
+     - The sign-off netlist keeps every device as Magic drew it, so the Monte Carlo draws the same instances as Magic's netlist. ``make reduced`` drops only parasitic resistors that the rest of their net bypasses within 0.1% (625 of 1681), and stops if any device terminal's resistance to its net moves by more than 0.5%. Merging MOS fingers was tried and not taken, because it moved the gain by up to 0.07 dB and the lowest tail VDS by 3 mV (``doc/ci_budget.md``, Levers that were not taken).
 
 Crossings probe of the landed block
 -----------------------------------

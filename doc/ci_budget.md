@@ -1,55 +1,160 @@
 # CI time budget
 
-CI runs `.ci/run`, which installs the virtual environment and then runs `make check`. Every step prints its wall time, and `make check` repeats them at the end. The limit is 60 minutes on a two-core machine.
+CI runs `.ci/run`, which installs the virtual environment and then runs `make check`. Every step prints its wall time, and `make check` repeats them at the end. The limit is 60 minutes on a two-core machine, and a machine can run ngspice at half speed, so a quiet two-core run must end within 30 minutes. Today's CI must end within 20 minutes on such a machine, which leaves the rest for the trim benches of the issues that follow.
 
-## Measured runs
+## Measured run
 
-The project's CI on record ran commit 4a94eca, when KLU was still the solver: netlist 0.4 s, layout 5.7 s, tests 26.1 s and signoff 920.4 s (spec 603 s, faults 316 s), 1032 s in all. Its faults check failed, because the half_load copy found no operating point under KLU at the slow corner, so conversion_gain errored there instead of failing. KLU was dropped in commit e8bb9b8, and every transient now uses ngspice's default sparse solver.
-
-The run below is `.ci/run` on a clean clone of commit 61ef1dc, with `parasitics = "rc"` for bhmix, an empty HOME and `env -i`, pinned to two cores with `taskset -c 0,1` on the 8-core development machine, on 2026-12-23. Three runs of the conversion and noise benches were using the other six cores at the same time, each pinned to two of them.
+A clean clone of commit 86ba125, run as `taskset -c 0,1 env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=<empty folder> PDK_ROOT=/opt/pdk CI=true bash .ci/run` on two cores of the 8-core machine with nothing else running, was green in 18 min 49 s with SIGNOFF OPEN on the rows of `signoff/pending`. The clone had no shared folder beside it, so signoff's lock check was not applicable there.
 
 | Step | Wall time |
 |---|---|
-| install (venv and Python packages from PyPI) | 31 s |
-| netlist (render the cell and the benches) | 0.1 s |
-| layout (KLayout generator) | 3.6 s |
-| tests (pytest, 620 passed and 3 listed misses) | 16.1 s |
-| signoff: drc | 20 s |
+| install (venv and Python packages from PyPI) | 34 s |
+| netlist | 0.6 s |
+| layout | 4.2 s |
+| reduced (Magic's extraction and the reduction) | 12.2 s |
+| tests (pytest) | 72.5 s |
+| signoff: drc | 105 s |
 | signoff: lvs | 6 s |
-| signoff: pex (Magic, resistance and capacitance) | 17 s |
-| signoff: spec (conversion, twotone, noise and startup at five corners, wires once) | 1956 s |
-| signoff: faults (no_degeneration and half_load, each running the conversion bench at typ) | 228 s, both caught |
-| signoff as a whole | 2184.5 s, SIGNOFF OPEN (lef, nf_dsb and the trim rows open) |
-| total | 37 min 15 s |
+| signoff: pex | 4 s |
+| signoff: spec (conversion, two-tone, noise and start-up at five corners, wires once) | 900 s |
+| signoff: faults (no_degeneration and half_load, both caught) | 105 s |
+| signoff as a whole | 1004.9 s |
+| total | 18 min 49 s |
 
-After the redesign for noise margin (the ΔVBE reference), a clean-clone `.ci/run` of commit a8498be with the same pinning took 44 min 35 s: install 30 s, tests 18.7 s, drc 20 s, lvs 13 s, pex 29 s, spec 2376 s, faults 244 s (both caught), SIGNOFF OPEN on the same pending rows. A `signoff run` on six other cores and a second clean-clone CI run of commit f2ac25f on six cores (17 min 57 s, green) ran beside it the whole time, so this figure is an upper one for an idle two-core machine.
+The spec step holds 80% of the time. The same decks on commit 7954141 took 2536 s for spec and 234 s for the faults, in a run of 48 min 20 s on the same kind of pinning.
 
-A clean-clone `.ci/run` of commit 0de6511 with the same pinning (`taskset -c 2,3`), and no other simulation on the machine, was green but took 68 min 56 s, over the 60 minute limit: install 71 s, tests 161 s (1718 passed, 3 listed misses, of which about 2 min are the two `make run` copies of tests/test_make.py), drc 28 s, lvs 9 s, pex 38 s, spec 3567 s and faults 326 s (both caught), SIGNOFF OPEN on the same pending rows. The benches' decks are the same as at a8498be, but on this day one conversion run at typ took 294 s against 156 s in the run of a8498be, and the spec step 3567 s against 2376 s, so ngspice ran at one half to two thirds of its earlier speed. The cause was not found, and the limit is not met on such a machine. The spec step is the place to cut, since it holds 86% of the time.
+## Cost of each bench run
 
-The resistance raises the cost of every transient. One conversion run at typ took 172 s on the R and C netlist in a whole `signoff run` on eight cores and 80 s on the capacitance-only netlist of the same layout in `make compare-c`'s simulation with five jobs (commit 7c6f40a, from the times of each run folder's deck and result files), and 156 s in the two-core CI run above. The one-corner rows that the faults must fail (`supply_current_typ` and `conversion_gain_typ`) keep the faults at 228 s, against 836 s when each fault copy ran the conversion bench at five corners.
+Each time below is the wall time of one run in the CI run above, from its folder's netlist to its last file, while signoff ran two benches at a time on the two cores (the noise bench spreads its phases over two ngspice processes of its own), so it is about 1.2 times what the same run takes alone on one core.
 
-The run before resistance extraction, on a clean clone of commit 84fa49e with the same pinning and nothing else running, took 39 min 28 s (spec 1446 s, faults 836 s at five corners, drc 189 s).
+| Bench | Simulated | typ | slow | fast | slow_lowres | fast_highres |
+|---|---|---|---|---|---|---|
+| conversion | 225 ns | 94 s | 95 s | 89 s | 90 s | 83 s |
+| twotone | 375 ns | 132 s | 133 s | 124 s | 127 s | 133 s |
+| noise | 150 ns and 16 frozen phases | 93 s | 117 s | 125 s | 127 s | 133 s |
+| startup | 4 µs and 6 µs without LO | 7 s | 8 s | 9 s | 8 s | 9 s |
+| wires | no simulation | 17 s | | | | |
 
-A clean-clone run of commit 8e0a1ca (36 min 3 s) ended SIGNOFF FAIL, because the half_load copy's layout build failed: the kit's PCell library writes a preprocessed module to the temp folder under a fixed name and deletes it afterwards, and the two fault copies drew their layouts at the same time. The race is known upstream (IHP-Open-PDK issue "KLayout PCell library registers zero PCells when two processes load an IHP technology concurrently", fixed there by the pull request "fix(pycell): give each process its own preprocessing directory"), but the kit on this machine predates the fix. Since then every KLayout run of `make layout` has a temp folder of its own.
+| Fault | Build (patch, netlist, layout, views, reduced) | Whole fault |
+|---|---|---|
+| half_load | 19 s | 100 s, caught by conversion_gain_typ at 8.25 dB |
+| no_degeneration | 18 s | 104 s, caught by supply_current_typ at 4.51 mA |
 
-An earlier clean-clone run of commit e8bb9b8 on the same two cores, while five ngspice runs of the trnoise check used the other six, took 57 min 46 s (spec 1986 s, faults 1410 s, drc 143 s), so a loaded machine can take CI close to its limit. The sparse solver costs about 35% more than KLU (178 s against 131 s for one conversion run below).
+One simulated nanosecond of the extracted block with the LO on costs 0.42 s at typ in this run (the conversion bench, 94 s for 225 ns), and 0.35 s on one core with a lighter load (the same deck alone, 79 to 80 s).
 
-## Cost of one bench run
+## Reduced netlist and step
 
-Each figure is one ngspice run, with one thread on an otherwise idle machine, of the decks in a signoff run folder made from the work tree before commit 4b313fe, whose bias still had 271 MOS fingers.
+Four changes cut the cost of a simulated nanosecond, and two more cut work that did not need doing. Each was first timed on the conversion deck of commit 7954141 at typ, as `signoff sim signoff/bhmix.toml conversion --corner typ` writes it, edited and run with `ngspice -b` on one core while other runs used the machine's other cores, so the times below compare with each other and not with the CI run.
 
-| Run | Netlist | Transient | Wall time |
+| Change | Probe | Before | After |
 |---|---|---|---|
-| conversion, typ | extracted, 271 MOS fingers, default solver | 200 ns at 12.207 ps | 178 s |
-| the same | the same, KLU | 200 ns at 12.207 ps | 131 s |
-| the same | MOS fingers merged into 43 instances in an edited copy of the netlist, KLU | 200 ns at 12.207 ps | 44 s |
-| two-tone, fast | extracted, 271 MOS fingers, KLU, reltol 1e-4 | 375 ns at 12.207 ps | 275 s |
+| parasitic resistors that the rest of their net bypasses within 0.1% dropped (`make reduced`) | first 60 ns of the conversion deck | 50.7 s, of which 28.9 s LU factorisation | 38.1 s, 17.8 s factorisation |
+| largest step 24.4 ps, solver points put on the grid by a cubic spline | whole conversion deck on the reduced netlist | 121.6 s at 12.2 ps | 67.3 s |
+| frozen noise phases with `noopiter` | one phase deck of the noise bench at typ | 6.5 s, 1548 Newton iterations | 2.7 s, 639 iterations |
+| start-up bench steps of 5 ns and 20 ns | start-up deck at typ on the reduced netlist | 34.3 s at 1 ns and 4 ns | 7.9 s, the four figures unchanged to the last digit |
+| wire rows at typ only | wires command | five runs of 20 to 32 s | one run |
 
-Magic extracts every finger of a multi-finger MOS as its own PSP instance, and those instances set most of the cost, as the merged run shows. The merged netlist was a timing probe only and is not used. Fingers cannot simply be widened, because the kit's models do not scale with the width of a single finger above about 10 µm (`doc/bhmix.md`). The design therefore takes its bleeder reference and VB sink from single tail units instead of 30-finger mirrors of the weak-inversion reference, which brought the extracted block to 193 fingers.
+The extracted netlist holds 2217 equations, most of them the internal and thermal nodes of the 132 npn13G2 and the 145 MOS fingers. Magic meshes the large nets, VSS above all, with resistors of 10 kΩ to 1e15 Ω beside paths of a few ohms, and at the 12.2 ps step the LU factorisation of that matrix took 57% of the run. `irismixsizer reduce` drops a resistor when the rest of its net joins its two ends through at most 0.1% of its own resistance, largest first, and it stops with an error when any device terminal's resistance to its net moves by more than 0.5%. On the layout of commit 7954141 it drops 625 of the 1681 resistors, and the largest move is 0.11%, on a substrate tap of VSS. Every device and every capacitor stays as Magic extracted it, so the Monte Carlo draws the same instances as on Magic's netlist (design review, case 22). signoff simulates the result through `extracted = "build/reduced/bhmix.spice"`, and its pex check reports the 1056 resistors and 3660 fF that remain.
 
-## What keeps CI inside the budget
+ngspice's `linearize` interpolates linearly between the solver's points, which read the 2.41 GHz tone at the pins low by about (2π f h)²/12. The same conversion run on the reduced netlist gave these gains (doc/benches.md, Sampling):
 
-- Every run uses ngspice's default sparse solver. KLU was faster, but under it the half_load fault copy found no operating point at the slow corner, `.noise` does not run with it, and the frozen operating points of the noise engine and the crosscheck did not converge with it.
-- The conversion bench lasts 225 ns: 50 ns of settling, the 100 ns gain window and two 25 ns flatness windows at 40 MHz. The faults rerun this bench.
-- The two-tone bench steps its three levels inside one 375 ns run, highest first.
-- The trnoise check and the crosscheck run outside CI.
+| Largest step | linearize onto 12.2 ps | cubic spline onto 12.2 ps | Output offset | Wall time |
+|---|---|---|---|---|
+| 12.2 ps | 12.0845 dB | 12.0546 dB | 0.0216 mV | 121.6 s |
+| 18.3 ps | 12.1120 dB | 12.0547 dB | 0.0233 mV | 89.5 s |
+| 24.4 ps | 12.1585 dB | 12.0544 dB | 0.0233 mV | 67.3 s |
+| 36.6 ps | | 12.0699 dB | 0.0230 mV | 55.4 s |
+| 48.8 ps | | 12.0776 dB | 0.0279 mV | 41.5 s |
+
+These runs used a reduction at 1% in place of 0.1%, which moved the output offset by 0.02 mV and was not taken. The gains are the difference that the step makes. The spline holds the gain within 0.001 dB up to 24.4 ps, while the figures of the present decks, which used linearize at 12.2 ps, read 0.03 dB high. The benches therefore step at 24.4 ps and write the solver's own points, and the measurement refuses a file whose solver stepped further.
+
+The changes were held to the present decks by `make compare-decks`, which runs the conversion, two-tone and noise benches at typ and slow on the tree and on commit 7954141 with Magic's unreduced netlist. Its last run was `make compare-decks COMPARE_JOBS=3` at commit 3941575, and doc/compare_decks.md holds its table: 0 of 14 figures moved more than their tolerance. The moves, new less reference:
+
+| Figure | Tolerance | typ | slow |
+|---|---|---|---|
+| gain_db | 0.05 dB | −0.029 | −0.024 |
+| nf_dsb_db | 0.05 dB | +0.027 | +0.022 |
+| iip3_dbm | 0.2 dB | +0.027 | −0.136 |
+| idd_ma | 0.5% | −0.019% | −0.049% |
+| outp_minus_outn_mv | 0.01 mV | −0.0025 | −0.0047 |
+| emitter_min_v | 2 mV | −0.16 mV | −0.27 mV |
+| tail_vds_min | 2 mV | −0.11 mV | −0.16 mV |
+
+The gain falls and the NF rises by about 0.03 dB mainly because the spline reads the RF tone at the pins where linearize read it low, so these are corrections of the measurement rather than moves of the block.
+
+The output offset of the same decks repeats only to about 0.004 mV between two extractions of the same layout, whose nodes Magic numbers differently (0.0461 and 0.0493 mV at typ, 0.1202 and 0.1238 mV at slow on commit 7954141), so its tolerance of 0.01 mV is little more than twice its noise.
+
+## Levers that were not taken
+
+| Lever | What it gave | Why not |
+|---|---|---|
+| settling of 20 ns in place of 50 ns (conversion, two-tone, noise referral) | 8 to 20% of each of those runs | the output offset at slow moved by −0.0114 mV, beyond 0.01 mV |
+| largest step 36.6 ps with the spline | 25 to 30% of every transient | IIP3 at typ moved by −0.27 dB, beyond 0.2 dB |
+| MOS fingers merged into one instance for each device, each finger tied to the merged terminal through N ρ for ρ of 1 mΩ to 0.5 Ω | 1.2 to 1.5 times faster on the reduced netlist | gain +0.05 to +0.07 dB (−0.02 dB at 0.5 Ω with −0.46% of current), lowest tail VDS −3 mV, and the kit's mismatch per instance (design review, case 22) |
+| coupling capacitance of each pair of nets lumped onto one pair of nodes | 1.3 times faster | output offset from 0.044 to 0.175 mV |
+| reduction at 1% in place of 0.1% | a further 12% | output offset −0.02 mV |
+| KLU | 1.35 times faster on Magic's netlist, but on a netlist pruned at 10 kΩ it took 2.4 times the Newton iterations and 1.7 times as long | the half_load copy found no operating point under it before, and `.noise` does not run with it |
+
+## Bias drift after the LO starts
+
+Every bench that starts the LO waits 50 ns before it measures, and the trim search must wait for the same drift. It was measured on Magic's netlist of commit 7954141 at typ and slow, with the LO on from t = 0 and no RF, the solver stepping at 24.4 ps for 500 ns, and each net averaged over whole LO periods.
+
+| Net at typ | LO off | 5 ns | 50 ns | 100 ns | 200 ns | 400 ns |
+|---|---|---|---|---|---|---|
+| VB (mV) | 1049.51 | 1049.40 | 1047.38 | 1045.89 | 1044.66 | 1044.20 |
+| EA (mV) | 295.88 | 310.72 | 308.54 | 307.09 | 305.89 | 305.44 |
+| output common mode (mV) | 678.02 | 666.97 | 671.30 | 672.52 | 673.53 | 673.90 |
+| OUTP − OUTN (mV) | −0.1794 | 0.0403 | 0.0470 | 0.0467 | 0.0463 | 0.0462 |
+| supply current (mA) | 3.2741 | 3.3119 | 3.2849 | 3.2822 | 3.2801 | 3.2793 |
+
+The drift has a fast part of 1.3 to 3 ns, the output node and the tails taking up the LO's rectified current, and a slow part with a time constant of 80 ns at typ (84 ns at slow), in which VB falls by 6 mV (4.4 mV at slow) and EA, the supply current, the output common mode and the gain follow it. The slow part comes from the base-bias loop. The LO current through RT puts about 44 mV peak of LO ripple on VB, and the replica npn13G2, whose base sits on VB, rectifies it, so ER rises by 5.4 mV within 2 ns and the loop pulls VB down by as much. Its closed-loop output resistance of about 1.9 kΩ (a dc sweep of a sink on VB) against the 45.6 pF on VB (four 6.35 pF decoupling MIMs and four 5.06 pF LO coupling MIMs, which reach ground through RT and the LO termination) gives 87 ns. Scratch copies of the deck tested the cause:
+
+| Change in a scratch copy | Result |
+|---|---|
+| VB held at its LO-off value by a source | the slow drift of EA is gone after 5 ns |
+| 25 pF more on VB | ripple 22.8 mV, drift 2.08 mV with 144 ns |
+| LO 6 dB lower | ripple 21.9 mV, drift 1.48 mV, about the square of the ripple |
+| replica base fed through 100 Ω and 50 pF | ER rises 0.6 mV in place of 5.4 mV, VB drifts about 0.7 mV after 20 ns |
+| self-heating of every npn13G2 off | the same drift, so self-heating is not the cause |
+
+A second, smaller slow part in PB, NTAIL and NBL (70 to 105 ns) stays with VB held, and accounts for about 0.9 mV of the output common mode and 7 µA of the supply current. Its cause was not found.
+
+Without mismatch OUTP − OUTN is within 0.01 mV of its value at 400 ns after 4.2 ns at typ and 5.8 ns at slow. The gain takes 114 ns at typ and 110 ns at slow to come within 0.01 dB, so the benches' 50 ns of settling reads it 0.023 dB high at typ and 0.020 dB high at slow, and the supply current 0.09 to 0.15% high. With the kit's mismatch (seeds 1 to 4 at typ) OUTP − OUTN settles to 0.01 mV in 10, 69, 10 and 173 ns, because the drift of VB moves the pairs' offsets, and seed 4's offset at 50 ns is 0.022 mV from its final value. A shorter settling therefore needs the drift itself to be made smaller, for example by filtering the replica's base as in the fourth row, which is a change of the block for the bias issue, not of the bench.
+
+## Forecast with the trim benches
+
+The trim DAC and its controller are not built yet, so one sample of the trim bench was costed with a probe deck of the same length and content: the reduced netlist at typ with the kit's mismatch sections (seed 1) and the LO on from t = 0 without RF, a stand-in DAC of seven sg13_lv_nmos current cells with ng equal to their weight and fourteen switch devices between LOA and LOB (about 5.5 µA per LSB), and an XSPICE controller of d_dff, d_and, d_or and d_inverter with one adc_bridge comparator behind a 1 ns RC filter on OUTP − OUTN. The present VB generator can source only about 20 µA more before VB falls, so the probe returned the DAC's total into VB through a bench source, in place of a generator that the DAC issue must add.
+
+| Part of one sample | Length |
+|---|---|
+| settling, the worst OUTP − OUTN settling of four mismatch samples (Bias drift after the LO starts) | 172.5 ns |
+| six decisions, each 12.5 ns (five time constants of the output node, 1.48 ns, and the filter, 1 ns) and 2.5 ns averaged | 90 ns |
+| residual, 12.5 ns settling and a 12.5 ns window | 25 ns |
+| gain tone at 2.44 GHz, 7.5 ns settling and a 25 ns window | 32.5 ns |
+| IIP2, two tones 20 MHz apart (2.4 GHz + 40 and + 60 MHz, since + 30 and + 50 MHz are not whole periods in 50 ns), 7.5 ns settling and a 50 ns window | 57.5 ns |
+| whole sample | 377.5 ns |
+
+The probe took 140.7 to 154.9 s on one core (three runs, with other runs using 2 to 5.5 of the machine's eight cores), 0.37 to 0.41 s per ns. Without the stand-in DAC and controller it took 134.2 to 139.4 s, so they add 5 to 12%. On Magic's unreduced netlist the same probe took 207 to 212 s. A probe that starts the search after 10 ns (215 ns in all) took 85.5 to 88.8 s.
+
+The forecast scales these costs to the CI run above, where a simulated nanosecond at typ cost 0.42 s with two runs sharing two cores, and adds 10% for the DAC and controller:
+
+| Part | Count | Each | Two cores |
+|---|---|---|---|
+| today's CI | | | 18.8 min |
+| trim bench, 40 samples at typ | 40 × 377.5 ns | 174 s | 58 min |
+| trim_applied, 14 points (u = k + 0.3 and k + 0.7 just past codes 16, 24, 32, 40 and 48, and near both end codes) at five corners, without mismatch, 10 ns settling | 70 × 125 ns | 58 s | 34 min |
+| dac bench, 64 codes at five corners, dc only | 320 operating points | not measured | a few minutes |
+| faults trim_sense and double_emitter, each the trim_applied points at one corner | 2 × 14 × 125 ns | 58 s | 14 min |
+| whole CI | | | about 130 min |
+
+The forecast misses its 30 minutes by a factor of about four, and the trim work cannot land on this cost. Most of the gap is in the number of simulated nanoseconds, not in their cost:
+
+- The search must wait for the drift of VB, 80 ns of time constant, because with mismatch it moves OUTP − OUTN by up to 0.054 mV. A bias that does not drift (the probe with the replica's base filtered left 0.7 mV of drift on VB after 20 ns) would let every sample start after about 10 ns and take the 40 samples to about 33 min.
+- trim_applied as planned costs more than the 40 samples. Running its points one after another in one transient for each corner saves only the settling.
+- The cost of a nanosecond has fallen 2.1 to 3.1 times at typ (the conversion deck took 193 to 295 s in the two-core CI of commit 7954141 and 94 s in the run above, and alone on one core 212 s against 79 to 80 s), which is short of the six times that the issue asked for. The lever left with the largest gain, merging MOS fingers, moved the gain by up to 0.07 dB and the tail VDS by 3 mV, beyond the tolerances (Levers that were not taken).
+
+The trim issues must therefore settle the drift in the block and plan trim_applied and the faults within what is left, and this forecast stays a listed miss until they do.
+
+## Earlier runs
+
+The clean-clone runs before this budget took 37 min 15 s (commit 61ef1dc), 44 min 35 s (a8498be, beside other runs), 68 min 56 s (0de6511, on a day when ngspice ran at half to two thirds of its speed) and 48 min 20 s (7954141, pinned to two cores of an otherwise idle machine: spec 2536 s, faults 234 s, tests 89 s, install 34 s). The kit's PCell library writes a preprocessed module under a fixed name in the temp folder, so two layouts drawn at once (the fault copies) can delete each other's file (IHP-Open-PDK issue "KLayout PCell library registers zero PCells when two processes load an IHP technology concurrently", fixed upstream after the kit on this machine). Every KLayout run of `make layout` therefore has a temp folder of its own. Every run uses ngspice's sparse solver, since the half_load copy found no operating point under KLU at the slow corner.
