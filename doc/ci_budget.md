@@ -21,6 +21,8 @@ A clean clone of commit 86ba125, run as `taskset -c 0,1 env -i PATH=/usr/local/b
 | signoff as a whole | 1004.9 s |
 | total | 18 min 49 s |
 
+A second clean clone, of commit dccb682 (the same decks and Makefile, with only the stamped-document writer of `irismixsizer compare` and `crosscheck` changed), run the same way, was green in 20 min 28 s: install 26 s, tests 66.2 s, drc 88 s, spec 1007 s and faults 113 s. The two quiet runs of the same decks therefore differ by about 11% in the spec step, and the second one is 28 s over the 20 minutes that this budget aims at, while both stay well inside the 30 minutes of a quiet two-core run.
+
 The spec step holds 80% of the time. The same decks on commit 7954141 took 2536 s for spec and 234 s for the faults, in a run of 48 min 20 s on the same kind of pinning.
 
 ## Cost of each bench run
