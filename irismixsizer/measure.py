@@ -174,12 +174,8 @@ def read_waveform(path):
 def on_grid(data):
     """The rows as they are when the time scale is uniform, else the solver's points on the TIME_STEP grid."""
     time = data[:, 0]
-    try:
-        grid_step(time)
+    if grid_offsets(time)[2] <= GRID_TOLERANCE:
         return data
-    except MeasureError as error:
-        if "not uniform" not in str(error):
-            raise
     gaps = np.diff(time)
     widest = int(np.argmax(gaps))
     if gaps[widest] > SOLVER_STEP * (1 + STEP_TOLERANCE):
@@ -192,8 +188,8 @@ def on_grid(data):
 
 # windows and tones
 
-def grid_step(time):
-    """Step of a uniform, increasing time scale."""
+def grid_offsets(time):
+    """Mean step of an increasing time scale, its point farthest from that grid, and how many steps off it lies."""
     time = finite_row("the time scale", time)
     if time.size < 2:
         raise MeasureError("the time scale holds fewer than two points")
@@ -204,9 +200,16 @@ def grid_step(time):
     step = (time[-1] - time[0]) / (time.size - 1)
     offsets = np.abs(time - (time[0] + step * np.arange(time.size))) / step
     worst = int(np.argmax(offsets))
-    if offsets[worst] > GRID_TOLERANCE:
+    return step, worst, float(offsets[worst])
+
+
+def grid_step(time):
+    """Step of a uniform, increasing time scale."""
+    step, worst, offset = grid_offsets(time)
+    time = np.asarray(time, dtype=float)
+    if offset > GRID_TOLERANCE:
         raise MeasureError(f"the time scale is not uniform: the point at {time[worst]:.9g} s lies "
-                           f"{offsets[worst]:.3g} steps off the grid of {step:.9g} s, the limit is "
+                           f"{offset:.3g} steps off the grid of {step:.9g} s, the limit is "
                            f"{GRID_TOLERANCE:g}")
     return step
 
