@@ -42,8 +42,10 @@ netlist: setup
 # The kit's PCell library writes and then deletes a preprocessed module under the temp folder, by a
 # fixed name, so two layouts drawn at once (the fault copies of a signoff run) can delete each
 # other's file (fixed upstream after the kit on this machine, see doc/ci_budget.md). Each KLayout run
-# therefore gets a temp folder of its own.
+# therefore gets a temp folder of its own. The reduced netlist of the previous layout is removed first,
+# so that signoff cannot simulate it beside the new GDS.
 layout: kit build/cells/bhmix.spice
+	rm -f build/reduced/bhmix.spice
 	@mkdir -p build/gds build/tmp
 	@tmp=$$(mktemp -d "$(CURDIR)/build/tmp/klayout.XXXXXX") && \
 	echo "TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/bhmix.py -rd netlist=build/cells/bhmix.spice -rd out=build/gds/bhmix.gds" && \
@@ -61,7 +63,7 @@ reduced: build/reduced/bhmix.spice
 build/reduced/bhmix.spice: build/gds/bhmix.gds signoff/bhmix.toml irismixsizer/reduce.py | setup kit
 	@mkdir -p build && sed '/^extracted = /d' signoff/bhmix.toml > build/bhmix_magic.toml
 	signoff extract build/bhmix_magic.toml
-	$(PY) -m irismixsizer.cli reduce build/extracted/bhmix.spice --out $@
+	$(PY) -m irismixsizer.cli reduce build/extracted/bhmix.spice --gds build/gds/bhmix.gds --out $@
 
 test: setup kit
 	$(PY) -m pytest -q tests

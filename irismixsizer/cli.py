@@ -29,11 +29,12 @@ def main(argv=None):
     shrink = commands.add_parser("reduce", help="drop the bypassed parasitic resistors of an extracted netlist")
     shrink.add_argument("netlist")
     shrink.add_argument("--out", required=True)
+    shrink.add_argument("--gds", required=True, help="the layout that Magic extracted, named by its hash in the header")
     args = parser.parse_args(argv)
 
     if args.command == "reduce":
         from . import reduce
-        return reduce.main([args.netlist, "--out", args.out])
+        return reduce.main([args.netlist, "--out", args.out, "--gds", args.gds])
 
     if args.command == "crosscheck":
         from . import crosscheck

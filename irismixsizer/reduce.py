@@ -1,9 +1,12 @@
 import argparse
+import hashlib
 import math
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.linalg import solve_triangular
 
 # A parasitic resistor is dropped when the rest of its net joins its two ends through at most RATIO
 # of its own resistance, so that no path through it carries more than about RATIO of the current.
@@ -11,8 +14,15 @@ import numpy as np
 # beside paths of a few ohm, and those resistors set most of the LU fill-in of every transient.
 RATIO = 1e-3
 
-# every device terminal's resistance to its net's reference node must stay within this of Magic's
+# the resistance between any two device terminals of a net must stay within this of Magic's
 TERMINAL_TOLERANCE = 5e-3
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12,
+         "mil": 25.4e-6}
+SCALED = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[fpnumkgt])", re.IGNORECASE)
+
+
+DIGEST = re.compile(r"\(sha256 ([0-9a-f]{64})\)")
 
 
 class ReduceError(ValueError):
@@ -21,6 +31,18 @@ class ReduceError(ValueError):
 
 class InputError(ReduceError):
     pass
+
+
+def number(word):
+    """A SPICE value, with or without a scale suffix (1m is a milliohm, 1meg a megohm)."""
+    try:
+        return float(word)
+    except ValueError:
+        pass
+    match = SCALED.fullmatch(word)
+    if match is None:
+        raise ValueError(word)
+    return float(match[1]) * SCALE[match[2].lower()]
 
 
 def parse(text, source="the netlist"):
@@ -41,7 +63,7 @@ def parse(text, source="the netlist"):
         if len(words) != 4:
             raise InputError(f"{source}: line {index + 1} is not 'Rname a b ohm': {line.strip()!r}")
         try:
-            ohm = float(words[3])
+            ohm = number(words[3])
         except ValueError:
             raise InputError(f"{source}: line {index + 1}: {words[3]!r} is not a resistance") from None
         if not math.isfinite(ohm) or ohm <= 0:
@@ -64,8 +86,17 @@ def terminals(lines):
     return found
 
 
-def nets(resistors):
-    """The resistors grouped into the nets that they join."""
+def anchors(lines):
+    """Nodes that hold a device terminal, a port or a capacitor, which must keep a resistive path to their net."""
+    found = terminals(lines)
+    for line in lines:
+        words = line.split()
+        if len(words) >= 3 and words[0][0] in "Cc":
+            found.update(words[1:3])
+    return found
+
+
+def components(resistors):
     parent = {}
 
     def root(node):
@@ -77,53 +108,103 @@ def nets(resistors):
 
     for _, a, b, _ in resistors:
         parent[root(a)] = root(b)
+    return root
+
+
+def nets(resistors):
+    """The resistors grouped into the nets that they join."""
+    root = components(resistors)
     groups = {}
     for resistor in resistors:
         groups.setdefault(root(resistor[1]), []).append(resistor)
     return list(groups.values())
 
 
-def laplacian(resistors, index):
+def conductances(resistors, index):
+    """Symmetric matrix of the conductance joining each pair of nodes, with a zero diagonal."""
     matrix = np.zeros((len(index), len(index)))
     for _, a, b, ohm in resistors:
-        i, j, g = index[a], index[b], 1 / ohm
-        matrix[i, i] += g
-        matrix[j, j] += g
-        matrix[i, j] -= g
-        matrix[j, i] -= g
+        if a != b:
+            matrix[index[a], index[b]] += 1 / ohm
+            matrix[index[b], index[a]] += 1 / ohm
     return matrix
+
+
+# Both solvers below eliminate nodes star-to-mesh on the conductances alone and take each pivot as the
+# sum of the conductances that leave the node. Every step then adds, multiplies or divides positive
+# numbers, so the result keeps its relative accuracy with 1 mohm beside 1e15 ohm, where a pivot formed
+# by subtraction, or a pseudo-inverse, loses the large resistors in rounding.
+
+def joined(matrix, first, second):
+    """Conductance between two nodes of a network with every other node eliminated; 0 where none joins them."""
+    order = [node for node in range(len(matrix)) if node not in (first, second)] + [first, second]
+    work = matrix[np.ix_(order, order)]
+    for step in range(len(order) - 2):
+        row = work[step, step + 1:]
+        total = row.sum()
+        if total > 0:
+            work[step + 1:, step + 1:] += np.outer(row, row) / total
+    return float(work[-2, -1])
+
+
+def grounded_diagonal(matrix, ground):
+    """Resistance from every node to the ground node: the diagonal of the grounded network's inverse."""
+    order = [node for node in range(len(matrix)) if node != ground]
+    work = matrix[np.ix_(order, order)]
+    to_ground = matrix[order, ground].copy()
+    size = len(order)
+    lower = np.eye(size)
+    pivots = np.empty(size)
+    for step in range(size):
+        row = work[step, step + 1:]
+        pivot = to_ground[step] + row.sum()
+        if pivot <= 0:
+            raise ReduceError("a node has no resistive path to the rest of its net")
+        pivots[step] = pivot
+        lower[step + 1:, step] = -row / pivot
+        work[step + 1:, step + 1:] += np.outer(row, row) / pivot
+        to_ground[step + 1:] += row * (to_ground[step] / pivot)
+    # the inverse factor has no negative entry, so the substitution only adds
+    inverse = solve_triangular(lower, np.eye(size), lower=True, unit_diagonal=True)
+    diagonal = np.empty(len(matrix))
+    diagonal[order] = (inverse ** 2 / pivots[:, None]).sum(axis=0)
+    diagonal[ground] = 0.0
+    return diagonal
 
 
 def prune(resistors, ratio=RATIO):
     """Indices of the resistors of one net that its other paths bypass within ratio, largest first.
 
-    The pseudo-inverse of the net's conductance matrix follows each removal by a rank-one update,
-    and a resistor that is the only path between its ends is kept whatever its value.
+    Each decision solves the net as it stands after the earlier drops, without the resistor in question,
+    so a resistor that is the only path between its ends sees no bypass and is kept whatever its value.
     """
     nodes = sorted({node for _, a, b, _ in resistors for node in (a, b)})
     index = {node: number for number, node in enumerate(nodes)}
-    inverse = np.linalg.pinv(laplacian(resistors, index), hermitian=True)
+    matrix = conductances(resistors, index)
+    parallel = {}
+    for line, a, b, ohm in resistors:
+        parallel.setdefault(frozenset((a, b)), {})[line] = 1 / ohm
     dropped = []
     for line, a, b, ohm in sorted(resistors, key=lambda resistor: (-resistor[3], resistor[0])):
         if a == b:
             dropped.append(line)
             continue
-        g = 1 / ohm
-        direction = np.zeros(len(nodes))
-        direction[index[a]], direction[index[b]] = 1, -1
-        column = inverse @ direction
-        through = float(direction @ column)
-        if g * through >= 1 - 1e-9:
-            continue
-        rest = 1 / (1 / through - g)
-        if rest * g <= ratio:
-            inverse += g * np.outer(column, column) / (1 - g * through)
+        i, j = index[a], index[b]
+        group = parallel[frozenset((a, b))]
+        # the other resistors across the same two nodes, summed afresh so no subtraction enters
+        others = sum(g for other, g in group.items() if other != line)
+        matrix[i, j] = matrix[j, i] = others
+        bypass = joined(matrix, i, j)
+        if bypass * ratio * ohm >= 1:
+            del group[line]
             dropped.append(line)
+        else:
+            matrix[i, j] = matrix[j, i] = others + 1 / ohm
     return dropped
 
 
 def terminal_resistances(resistors, reached):
-    """Resistance from each reached node of each net to that net's first reached node."""
+    """Resistance between every pair of reached nodes of each net, keyed by the pair in sorted order."""
     found = {}
     for net in nets(resistors):
         nodes = sorted({node for _, a, b, _ in net for node in (a, b)})
@@ -131,12 +212,11 @@ def terminal_resistances(resistors, reached):
         if len(ends) < 2:
             continue
         index = {node: number for number, node in enumerate(nodes)}
-        matrix = laplacian(net, index)
-        keep = [number for number in range(len(nodes)) if number != index[ends[0]]]
-        inverse = np.linalg.inv(matrix[np.ix_(keep, keep)])
-        position = {number: place for place, number in enumerate(keep)}
-        for node in ends[1:]:
-            found[(ends[0], node)] = float(inverse[position[index[node]], position[index[node]]])
+        matrix = conductances(net, index)
+        for place, ground in enumerate(ends[:-1]):
+            diagonal = grounded_diagonal(matrix, index[ground])
+            for node in ends[place + 1:]:
+                found[(ground, node)] = float(diagonal[index[node]])
     return found
 
 
@@ -153,23 +233,72 @@ def worst_change(before, after):
     return worst, where
 
 
-def reduce(text, source="the netlist", ratio=RATIO, tolerance=TERMINAL_TOLERANCE):
-    """The netlist without the bypassed resistors, and a line that says what was done."""
+def stranded(resistors, kept, held):
+    """Held nodes of a net of resistors that the kept resistors no longer join to the rest of that net."""
+    root = components(kept)
+    found = []
+    for net in nets(resistors):
+        groups = {}
+        for node in sorted({node for _, a, b, _ in net for node in (a, b)} & held):
+            groups.setdefault(root(node), []).append(node)
+        if len(groups) > 1:
+            # the group with most held nodes stands for the net, the first of equals on a tie
+            largest = max(groups.values(), key=len)
+            found += sorted(node for group in groups.values() if group is not largest for node in group)
+    return found
+
+
+def gds_digest(path):
+    try:
+        return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    except OSError as error:
+        raise InputError(f"cannot read the layout {path} ({error.strerror})") from None
+
+
+def check_source(reduced, gds):
+    """Stop unless the reduced netlist's first line names the SHA-256 of this layout."""
+    try:
+        with open(reduced) as file:
+            first = file.readline()
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(f"cannot read the reduced netlist {reduced} "
+                         f"({getattr(error, 'strerror', None) or error}); run make reduced") from None
+    named = DIGEST.search(first) if first.startswith("* reduced by irismixsizer reduce") else None
+    if named is None:
+        raise InputError(f"{reduced} names no layout by its sha256 on its first line; run make reduced")
+    if named[1] != gds_digest(gds):
+        raise ReduceError(f"{reduced} was reduced from another layout than {gds} (sha256 {named[1][:12]}, "
+                          f"the layout {gds_digest(gds)[:12]}); run make reduced")
+
+
+def reduce(text, source="the netlist", ratio=RATIO, tolerance=TERMINAL_TOLERANCE, gds=None):
+    """The netlist without the bypassed resistors, and a line that says what was done.
+
+    gds names the layout that Magic extracted, whose SHA-256 the first line then carries.
+    """
     lines, resistors = parse(text, source)
     dropped = set()
     for net in nets(resistors):
         dropped.update(prune(net, ratio))
     kept = [resistor for resistor in resistors if resistor[0] not in dropped]
+    cut = stranded(resistors, kept, anchors(lines))
+    if cut:
+        raise ReduceError(f"the reduction leaves {cut[0]} without a resistive path to its net")
     reached = terminals(lines)
-    worst, where = worst_change(terminal_resistances(resistors, reached), terminal_resistances(kept, reached))
+    before = terminal_resistances(resistors, reached)
+    worst, where = worst_change(before, terminal_resistances(kept, reached))
     if worst > tolerance:
         raise ReduceError(f"the resistance from {where[0]} to {where[1]} moves by {100 * worst:.3g}%, "
                           f"more than the {100 * tolerance:g}% allowed")
     summary = (f"{len(dropped)} of {len(resistors)} parasitic resistors dropped, each bypassed within "
-               f"{ratio:g} of its value by the rest of its net; every device terminal's resistance to its net "
-               f"moves by at most {100 * worst:.3f}%; devices and capacitors as extracted")
+               f"{ratio:g} of its value by the rest of its net; the resistance between any two device terminals "
+               f"of a net ({len(before)} pairs) moves by at most {100 * worst:.3f}%")
+    if where is not None:
+        summary += f" ({where[0]} to {where[1]})"
+    summary += "; devices and capacitors as extracted"
+    origin = source if gds is None else f"{source} of {gds} (sha256 {gds_digest(gds)})"
     body = [line for number, line in enumerate(lines) if number not in dropped]
-    return "\n".join([f"* reduced by irismixsizer reduce from {source}: {summary}", *body, ""]), summary
+    return "\n".join([f"* reduced by irismixsizer reduce from {origin}: {summary}", *body, ""]), summary
 
 
 def main(argv=None):
@@ -177,6 +306,7 @@ def main(argv=None):
                                      description="drop the bypassed parasitic resistors of an extracted netlist")
     parser.add_argument("netlist")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--gds", required=True, help="the layout that Magic extracted, named by its hash in the header")
     args = parser.parse_args(argv)
     try:
         text = Path(args.netlist).read_text()
@@ -185,7 +315,7 @@ def main(argv=None):
               file=sys.stderr)
         return 2
     try:
-        reduced, summary = reduce(text, args.netlist)
+        reduced, summary = reduce(text, args.netlist, gds=args.gds)
     except ReduceError as error:
         print(f"irismixsizer reduce: {error}", file=sys.stderr)
         return 2 if isinstance(error, InputError) else 1

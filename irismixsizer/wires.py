@@ -10,6 +10,8 @@ from scipy.sparse.linalg import splu
 
 import klayout.db as db
 
+from . import reduce
+
 # target sheet resistance in ohm per square, SG13G2 Process Specification, section 2.13
 CONDUCTORS = {
     'Metal1': ((8, 0), 0.110),
@@ -567,6 +569,8 @@ def main(argv=None):
                         help='comma-separated nets to check (default: all eight)')
     parser.add_argument('--netlist', help='a netlist of the same cell, whose npn13G2 pins on each net the GDS '
                                           'must reach, one for one')
+    parser.add_argument('--reduced', help='the reduced netlist that signoff simulates, whose first line must name '
+                                           'this GDS by its sha256')
     parser.add_argument('-v', '--verbose', action='store_true', help='print where the worst target sits')
     args = parser.parse_args(argv)
     chosen = [net.strip().upper() for net in args.nets.split(',') if net.strip()]
@@ -575,8 +579,10 @@ def main(argv=None):
         print(f'wires: error: unknown net {", ".join(unknown) or "(none)"}', file=sys.stderr)
         return 2
     try:
+        if args.reduced is not None:
+            reduce.check_source(args.reduced, args.gds)
         results = run(args.gds, chosen, args.netlist)
-    except WireError as error:
+    except (WireError, reduce.ReduceError) as error:
         print(f'wires: error: {error}', file=sys.stderr)
         return 1
     for result in results:

@@ -113,3 +113,19 @@ def test_a_pair_that_the_layout_cannot_draw_ends_in_one_line(tmp_path):
     assert "layout/bhmix.py: xqa1 has 16 units, the array holds 32" in done.stderr
     assert "Traceback" not in done.stderr and "pya" not in done.stderr
     assert not (edited / "build" / "gds" / "bhmix.gds").exists()
+
+
+def test_a_new_layout_removes_the_reduced_netlist_of_the_old_one(tmp_path):
+    project = project_copy(tmp_path / "project")
+    stale = project / "build" / "reduced" / "bhmix.spice"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("* reduced by irismixsizer reduce from an older layout\n")
+    done = make("layout", cwd=project)
+    assert done.returncode == 0, done.stderr
+    assert (project / "build" / "gds" / "bhmix.gds").is_file()
+    assert not stale.exists()
+    judged = subprocess.run(["signoff", "run", "signoff/bhmix.toml", "--only", "pex"], cwd=project,
+                            capture_output=True, text=True, timeout=300)
+    assert judged.returncode != 0
+    assert "there is no file build/reduced/bhmix.spice" in judged.stdout + judged.stderr
+    assert judged.stdout.strip().splitlines()[-1].startswith("SIGNOFF FAIL")

@@ -1,3 +1,4 @@
+import hashlib
 import os
 import re
 import tomllib
@@ -350,3 +351,19 @@ def test_every_net_has_a_row():
     rows = budgets()
     assert sorted(rows) == sorted(f'wire_{net.lower()}_ohm' for net, _, _ in wires.NETS)
     assert all(value > 0 for value in rows.values())
+
+
+@pytest.mark.parametrize('case', ['same', 'redrawn', 'unnamed', 'absent'])
+def test_a_reduced_netlist_of_another_layout_stops_the_check(tmp_path, capsys, case):
+    gds = strap_net(tmp_path, [3000])
+    digest = hashlib.sha256(Path(gds).read_bytes()).hexdigest()
+    reduced = tmp_path / 'reduced.spice'
+    if case != 'absent':
+        named = f' of {gds} (sha256 {"0" * 64 if case == "redrawn" else digest})' if case != 'unnamed' else ''
+        reduced.write_text(f'* reduced by irismixsizer reduce from bhmix.spice{named}: 0 of 1 dropped\n')
+    status, out, err = run_cli([gds, '--nets', 'LOA', '--reduced', reduced], capsys)
+    if case == 'same':
+        assert status == 0, err
+        assert figures(out)['wire_loa_targets'] == 1
+    else:
+        assert status == 1 and out == '' and 'run make reduced' in err
