@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed three times, once before design work started, once from the plan and the specification, and once more for the trim and the CI budget after the redrawn layout landed. The first landed layout had a review of its own, and a crossings probe ran the landed block at the ends of an industrial temperature range. Each finding below names its failing case, the fix that the plan or the design took, and the test or run that covers it. Where the covering part is not built yet, the row names the pending row or the issue that adds it.
+The plan was reviewed three times, once before design work started, once from the plan and the specification, and once more for the trim and the CI budget after the redrawn layout landed. The first landed layout had a review of its own, a crossings probe ran the landed block at the ends of an industrial temperature range, and the netlist reduction was reviewed once it had landed. Each finding below names its failing case, the fix that the plan or the design took, and the test or run that covers it. Where the covering part is not built yet, the row names the pending row or the issue that adds it.
 
 First review
 ------------
@@ -180,7 +180,7 @@ After commit 7954141 the trim DAC, its controller, the 40-sample rows and the CI
    * - 22
      - The kit's sg13_lv subcircuit draws l and w mismatch once for each instance. In a reduced netlist with N fingers merged, the L mismatch grows by √N and the W mismatch shrinks by √N, and the removed instances shift the later random draws, so the same seed gives another 40-sample set. A nominal comparison cannot show either effect.
      - fixed
-     - The sign-off netlist keeps every device as Magic drew it, so the Monte Carlo draws the same instances as Magic's netlist. ``make reduced`` drops only parasitic resistors that the rest of their net bypasses within 0.1% (625 of 1681), and stops if any device terminal's resistance to its net moves by more than 0.5%. Merging MOS fingers was tried and not taken, because it moved the gain by up to 0.07 dB and the lowest tail VDS by 3 mV (``doc/ci_budget.md``, Levers that were not taken).
+     - The sign-off netlist keeps every device as Magic drew it, so the Monte Carlo draws the same instances as Magic's netlist. ``make reduced`` drops only parasitic resistors that the rest of their net bypasses within 0.1% (625 of 1681), and stops if the resistance between any two device terminals of a net moves by more than 0.5% (case 24). Merging MOS fingers was tried and not taken, because it moved the gain by up to 0.07 dB and the lowest tail VDS by 3 mV (``doc/ci_budget.md``, Levers that were not taken).
 
 Crossings probe of the landed block
 -----------------------------------
@@ -199,3 +199,33 @@ Before the crossings study was planned in full, the conversion bench was run on 
      - The gain falls to 3.0 dB at typ, 70 °C and 1.08 V, and to −3.2 dB with 4.35 mA at fast, 85 °C and 1.08 V. At typ, 85 °C and 1.2 V it is 5.6 dB with 4.0 mA. The PTAT IQ raises IQ RL by about 3 mV/K at the outputs until the pairs saturate. At −40 °C and 1.08 V the slow corners keep 10.3 dB, but the emitter node falls to 0.126 V and the tail VDS to 0.07 V.
      - open
      - The plan now sets a temperature range of −40 °C to +85 °C for the project and asks for a bias that holds the output dc and the emitter headroom over that range, with the supply current under 4 mA at +85 °C. The failing crossing cases are kept as rows. Issue 17, "The crossings: a bias that keeps the block working from −40 °C to +85 °C", covers it.
+
+Review of the reduced netlist
+-----------------------------
+
+After the CI cost work landed (commit 0379dd2), the netlist reduction was read again with small runs on synthetic netlists and on one real extraction. Each case was then made a test that failed on the reduction of commit 0379dd2 and passes on commit ab23c34.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - Devices sit on nodes a, p and q of one net, with 100 Ω from a to p and 1 Ω from p to q beside eight 1100 Ω resistors. The guard measured each terminal against the net's first node only, so 8 of 10 resistors were dropped with a reported move of 0.007%, while R(p, q) moved by +0.73%, past the 0.5% bound. On the real netlist the largest move over all terminal pairs was 0.143%, not the 0.11% reported.
+     - serious
+     - The guard solves the resistance between every pair of device terminals on a net, before and after, and stops at a move of more than 0.5% for any pair. The header of the reduced netlist and the documents give the largest pair's move with the pair.
+     - ``tests/test_reduce.py``: ``test_the_guard_compares_every_pair_of_terminals`` (stops at 0.727% with a tolerance of 0.72%, passes at 0.73%), and the mesh tests, which check the reduction against all pairs solved in 60 digits by mpmath.
+   * - 25
+     - ``R0 a b 0.001``, ``R1 b c 1e12`` and ``C0 c VSS``, or two 1e13 Ω resistors in series to c. The pseudo-inverse discarded the small eigenvalues, so the only path to c no longer looked like one and was dropped, leaving c with no dc path. Magic writes up to 8.9e14 Ω beside 1.1 mΩ in VSS.
+     - moderate
+     - Each drop is decided by eliminating every other node of the net star-to-mesh, on the conductances alone with each pivot summed from the conductances that leave its node. Only positive numbers are added, multiplied and divided, so the solve keeps its relative accuracy from 1 mΩ to 1e15 Ω, and a resistor with no other path sees a bypass of exactly zero. After the reduction every node that holds a capacitor, a device terminal or a port must still reach its net, or the run stops.
+     - ``tests/test_reduce.py``: the sole-path cases at 1e12, 8.9e14, two 1e13 in series and two 1e15 in parallel, a 1e15 Ω drop decided just inside and just past 0.1% beside 1 mΩ, both solvers against mpmath for random nets from 1 mΩ to 1e15 Ω, and the stranded-node cases.
+   * - 26
+     - The routing is edited, ``make layout`` draws the new GDS, and ``signoff run signoff/bhmix.toml`` is run as the README names it. DRC and LVS judged the new GDS while every figure came from the older layout's reduction, because a netlist given by ``extracted`` is only matched to the schematic.
+     - serious
+     - ``make layout`` removes ``build/reduced/bhmix.spice`` before it draws, so signoff's pex check fails on the missing file until ``make reduced`` has run. The reduced netlist names the GDS it came from by its SHA-256 on its first line, and the wires bench of every signoff run stops when that hash is not the judged GDS's.
+     - ``tests/test_make.py``: ``test_a_new_layout_removes_the_reduced_netlist_of_the_old_one``, which then runs ``signoff run signoff/bhmix.toml --only pex`` and expects SIGNOFF FAIL. ``tests/test_reduce.py``: ``test_a_netlist_of_another_layout_is_refused``. ``tests/test_wires.py``: ``test_a_reduced_netlist_of_another_layout_stops_the_check``.

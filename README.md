@@ -22,7 +22,7 @@ The first two commands start from a fresh clone and do all the set-up (a virtual
 | `make run` | renders the netlist and the benches from `design/bhmix.sizes.toml` into `build/`, draws the layout (`build/gds/bhmix.gds`) and runs the conversion bench at the typical corner on the rendered schematic, printing its figures and every row it judges; it exits non-zero when a row is missed | nothing |
 | `make check` | the test command: renders every netlist and layout from source, runs the tests, runs `signoff run signoff/bhmix.toml` whole, prints `signoff/pending` and the time of every step, and fails when signoff fails | nothing |
 | `make netlist` | renders the cell netlist and the benches into `build/` | nothing |
-| `make layout` | draws `build/gds/bhmix.gds` from the rendered netlist | nothing |
+| `make layout` | draws `build/gds/bhmix.gds` from the rendered netlist and removes the reduced netlist of the previous layout | nothing |
 | `make reduced` | extracts the drawn layout with Magic (resistance and capacitance) and drops the parasitic resistors that the rest of their net bypasses, into `build/reduced/bhmix.spice`, the netlist that signoff simulates | `make layout` |
 | `make op` | the conversion bench of `make run` alone, in `build/op` | nothing |
 | `make test` | the tests | nothing |
@@ -35,6 +35,8 @@ The first two commands start from a fresh clone and do all the set-up (a virtual
 | `make compare-c` | the conversion bench on a capacitance-only extraction of the drawn layout, for comparison with the sign-off's resistance and capacitance figures | `make layout` |
 | `make pending` | prints the open rows of `signoff/pending` | nothing |
 | `make clean` | removes `build/` | nothing |
+
+After a change of layout, sign off with `make signoff`, which extracts and reduces the new GDS before `signoff run`. A direct `signoff run signoff/bhmix.toml` needs `make reduced` first: `make layout` removes the reduced netlist, so signoff's pex check fails on the missing file, and the wires bench stops when the reduced netlist names another GDS than the one judged.
 
 `.ci/run` installs what it needs and then runs `make check`. `make crosscheck`, `make noise-check`, `make compare-c`, `make compare-decks` and `make figures` run outside CI. `make run` and `make op` simulate what the sizes give, while `make signoff` and `make check` simulate the committed views, which signoff's rebuilt check holds equal to a fresh render. `irismixsizer theory` prints the paper's worked examples and writes its figures to `build/figures`.
 

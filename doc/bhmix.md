@@ -61,7 +61,7 @@ The bleeder VSD and the lowest tail VDS are the lower of the two sides. The supp
 
 ## Extraction
 
-Every figure of the block is taken on the netlist that Magic extracts with resistance and capacitance (`parasitics = "rc"` in the cell's entry of signoff/bhmix.toml, `signoff extract` in `make reduced`). `irismixsizer reduce` then drops each parasitic resistor that the rest of its net bypasses within 0.1% of its value, and signoff simulates the result (`extracted = "build/reduced/bhmix.spice"`). Magic meshes the large nets, VSS above all, with resistors of 10 kΩ to 1e15 Ω beside paths of a few ohms, and those resistors set most of the solver's work in every transient. The reduction keeps every device and every capacitor as Magic extracted them, and it stops with an error if any device terminal's resistance to its net moves by more than 0.5%. On the layout of commit 7954141 it drops 625 of 1681 resistors, and the largest such move is 0.11% (doc/ci_budget.md, Reduced netlist and step). Magic gives no resistance to the wires that reach an npn13G2, so the base, emitter and collector wiring of the pairs and of the VB replica is in the netlist with its capacitance only. The project's own check `irismixsizer.wires` computes those paths from the GDS and the rows `wire_*` hold them under their budgets (doc/wires.md), and `signoff/pending` records the gap in a row whose reason starts with 'tool:'. The extraction holds no inductance and no substrate network. No second extractor has been run on the block.
+Every figure of the block is taken on the netlist that Magic extracts with resistance and capacitance (`parasitics = "rc"` in the cell's entry of signoff/bhmix.toml, `signoff extract` in `make reduced`). `irismixsizer reduce` then drops each parasitic resistor that the rest of its net bypasses within 0.1% of its value, and signoff simulates the result (`extracted = "build/reduced/bhmix.spice"`). Magic meshes the large nets, VSS above all, with resistors of 10 kΩ to 1e15 Ω beside paths of a few ohms, and those resistors set most of the solver's work in every transient. The reduction keeps every device and every capacitor as Magic extracted them. It stops with an error if the resistance between any two device terminals of a net moves by more than 0.5%, or if a node that holds a capacitor, a device terminal or a port loses its resistive path to its net. Each drop and each pair is solved by eliminating nodes on the conductances alone, which keeps its accuracy from 1 mΩ to 1e15 Ω, so a resistor that is the only path to a node is never dropped. On the layout of commit ab23c34 (`make netlist layout reduced`) it drops 625 of 1681 resistors, and the largest move over the 7458 pairs of device terminals is 0.143%, between two substrate taps of VSS (doc/ci_budget.md, Reduced netlist and step). The first line of the reduced netlist names the GDS that Magic extracted by its SHA-256, and the wires bench of every signoff run stops when it is not the GDS being judged. Magic gives no resistance to the wires that reach an npn13G2, so the base, emitter and collector wiring of the pairs and of the VB replica is in the netlist with its capacitance only. The project's own check `irismixsizer.wires` computes those paths from the GDS and the rows `wire_*` hold them under their budgets (doc/wires.md), and `signoff/pending` records the gap in a row whose reason starts with 'tool:'. The extraction holds no inductance and no substrate network. No second extractor has been run on the block.
 
 ## Bench conventions
 

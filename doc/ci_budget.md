@@ -56,7 +56,7 @@ Four changes cut the cost of a simulated nanosecond, and two more cut work that 
 | start-up bench steps of 5 ns and 20 ns | start-up deck at typ on the reduced netlist | 34.3 s at 1 ns and 4 ns | 7.9 s, the four figures unchanged to the last digit |
 | wire rows at typ only | wires command | five runs of 20 to 32 s | one run |
 
-The extracted netlist holds 2217 equations, most of them the internal and thermal nodes of the 132 npn13G2 and the 145 MOS fingers. Magic meshes the large nets, VSS above all, with resistors of 10 kΩ to 1e15 Ω beside paths of a few ohms, and at the 12.2 ps step the LU factorisation of that matrix took 57% of the run. `irismixsizer reduce` drops a resistor when the rest of its net joins its two ends through at most 0.1% of its own resistance, largest first, and it stops with an error when any device terminal's resistance to its net moves by more than 0.5%. On the layout of commit 7954141 it drops 625 of the 1681 resistors, and the largest move is 0.11%, on a substrate tap of VSS. Every device and every capacitor stays as Magic extracted it, so the Monte Carlo draws the same instances as on Magic's netlist (design review, case 22). signoff simulates the result through `extracted = "build/reduced/bhmix.spice"`, and its pex check reports the 1056 resistors and 3660 fF that remain.
+The extracted netlist holds 2217 equations, most of them the internal and thermal nodes of the 132 npn13G2 and the 145 MOS fingers. Magic meshes the large nets, VSS above all, with resistors of 10 kΩ to 1e15 Ω beside paths of a few ohms, and at the 12.2 ps step the LU factorisation of that matrix took 57% of the run. `irismixsizer reduce` drops a resistor when the rest of its net joins its two ends through at most 0.1% of its own resistance, largest first, and it stops with an error when the resistance between any two device terminals of a net moves by more than 0.5%. On the layout of commit ab23c34, `make netlist layout reduced` drops 625 of the 1681 resistors, and the largest move over the 7458 pairs of device terminals is 0.143%, from 19.562 to 19.590 Ω between two substrate taps of VSS. Up to commit 0379dd2 the guard measured each terminal against the first node of its net only and reported 0.11% for the same drops (design review, case 24). The exact solves of commit ab23c34 take about 6 s of one core on this extraction, where the pseudo-inverse took a fraction of a second. Every device and every capacitor stays as Magic extracted it, so the Monte Carlo draws the same instances as on Magic's netlist (design review, case 22). signoff simulates the result through `extracted = "build/reduced/bhmix.spice"`, and its pex check reports the 1056 resistors and 3660 fF that remain.
 
 ngspice's `linearize` interpolates linearly between the solver's points, which read the 2.41 GHz tone at the pins low by about (2π f h)²/12. The same conversion run on the reduced netlist gave these gains (doc/benches.md, Sampling):
 
@@ -136,7 +136,7 @@ The trim DAC and its controller are not built yet, so one sample of the trim ben
 | IIP2, two tones 20 MHz apart (2.4 GHz + 40 and + 60 MHz, since + 30 and + 50 MHz are not whole periods in 50 ns), 7.5 ns settling and a 50 ns window | 57.5 ns |
 | whole sample | 377.5 ns |
 
-The probe took 140.7 to 154.9 s on one core (three runs, with other runs using 2 to 5.5 of the machine's eight cores), 0.37 to 0.41 s per ns. Without the stand-in DAC and controller it took 134.2 to 139.4 s, so they add 5 to 12%. On Magic's unreduced netlist the same probe took 207 to 212 s. A probe that starts the search after 10 ns (215 ns in all) took 85.5 to 88.8 s.
+The probe deck was a scratch deck, run with `ngspice -b` on a reduced netlist of the commits between 6d75c9e, which brought in the reduction, and 34c6120, which recorded this forecast. The deck was not committed, its commit and reduction ratio were not recorded, and so the times below name no command that can run them again. They stand as the estimate of that day until the trim issues replace them with the committed trim benches' own times. The probe took 140.7 to 154.9 s on one core (three runs, with other runs using 2 to 5.5 of the machine's eight cores), 0.37 to 0.41 s per ns. Without the stand-in DAC and controller it took 134.2 to 139.4 s, so they add 5 to 12%. On Magic's unreduced netlist the same probe took 207 to 212 s. A probe that starts the search after 10 ns (215 ns in all) took 85.5 to 88.8 s.
 
 The forecast scales these costs to the CI run above, where a simulated nanosecond at typ cost 0.42 s with two runs sharing two cores, and adds 10% for the DAC and controller:
 
