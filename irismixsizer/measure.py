@@ -134,8 +134,11 @@ def is_number(word):
     return True
 
 
-def read_waveform(path):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_waveform(path, largest_step=SOLVER_STEP):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    largest_step is the widest solver step accepted; only the step probe passes another.
+    """
     path = str(path)
     try:
         with open(path) as file:
@@ -165,22 +168,24 @@ def read_waveform(path):
         raise MeasureError(f"{path}: the file holds {len(rows)} rows of data, two or more are needed")
     data = np.array(rows)
     try:
-        data = on_grid(data)
+        data = on_grid(data, largest_step)
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
     return Waveform(path, tuple(names), data)
 
 
-def on_grid(data):
+def on_grid(data, largest_step=SOLVER_STEP):
     """The rows as they are when the time scale is uniform, else the solver's points on the TIME_STEP grid."""
+    largest_step = finite("largest step", largest_step, positive=True)
     time = data[:, 0]
     if grid_offsets(time)[2] <= GRID_TOLERANCE:
         return data
     gaps = np.diff(time)
     widest = int(np.argmax(gaps))
-    if gaps[widest] > SOLVER_STEP * (1 + STEP_TOLERANCE):
+    if gaps[widest] > largest_step * (1 + STEP_TOLERANCE):
+        allowed = "that the benches allow" if largest_step == SOLVER_STEP else "given for this run"
         raise MeasureError(f"the solver stepped {gaps[widest] * 1e12:.4g} ps after {time[widest] * 1e9:.6g} ns, "
-                           f"more than the {SOLVER_STEP * 1e12:.4g} ps that the benches allow")
+                           f"more than the {largest_step * 1e12:.4g} ps {allowed}")
     count = math.floor((time[-1] - time[0]) / TIME_STEP + GRID_TOLERANCE) + 1
     grid = time[0] + TIME_STEP * np.arange(count)
     return np.column_stack([grid, CubicSpline(time, data[:, 1:], axis=0)(grid)])
@@ -457,10 +462,13 @@ def main(argv=None):
                                      description="measure a bench's wrdata waveform file")
     parser.add_argument("bench", choices=sorted(MEASUREMENTS))
     parser.add_argument("file")
+    parser.add_argument("--largest-step-ps", type=float, default=None,
+                        help=f"widest solver step accepted, for the step probe only (default {SOLVER_STEP * 1e12:g})")
     args = parser.parse_args(argv)
+    largest_step = SOLVER_STEP if args.largest_step_ps is None else args.largest_step_ps * 1e-12
 
     try:
-        figures = MEASUREMENTS[args.bench](read_waveform(args.file))
+        figures = MEASUREMENTS[args.bench](read_waveform(args.file, largest_step))
     except MeasureError as error:
         print(f"measure {args.bench}: {error}", file=sys.stderr)
         return 1

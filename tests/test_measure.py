@@ -367,6 +367,50 @@ def test_solver_step_limit(tmp_path, factor, passes):
             measure.read_waveform(path)
 
 
+@pytest.mark.parametrize("limit", [None, 2 * measure.SOLVER_STEP])
+@pytest.mark.parametrize("factor, passes", [(1.0009, True), (1.0011, False)])
+def test_solver_step_limit_given(tmp_path, limit, factor, passes):
+    largest = measure.SOLVER_STEP if limit is None else limit
+    time, values = solver_points(160e-9, 10e6, 1.0, widest=factor * largest)
+    path = write_columns(tmp_path / "raw.txt", time, values)
+    keywords = {} if limit is None else {"largest_step": limit}
+    allowed = "that the benches allow" if limit is None else "given for this run"
+    if passes:
+        measure.read_waveform(path, **keywords)
+    else:
+        with pytest.raises(MeasureError, match=f"more than the {largest * 1e12:.4g} ps {allowed}$"):
+            measure.read_waveform(path, **keywords)
+
+
+@pytest.mark.parametrize("factor, status", [(1.0009, 0), (1.0011, 1)])
+def test_the_largest_step_option(tmp_path, capsys, files, factor, status):
+    data = np.loadtxt(files["conversion"], skiprows=1)
+    names = files["conversion"].read_text().split("\n", 1)[0].split()
+    # a gap of four grid steps at 155 ns, between the nominal window and the next
+    middle = round(155e-9 / STEP)
+    keep = np.ones(len(data), dtype=bool)
+    keep[middle - 1:middle + 2] = False
+    data = data[keep]
+    widest = 4 * STEP
+    assert np.max(np.diff(data[:, 0])) == pytest.approx(widest)
+    path = write(tmp_path / "gap.txt", {name: data[:, index] for index, name in enumerate(names)})
+    code, out, err = run(capsys, "conversion", str(path), "--largest-step-ps", f"{widest / factor * 1e12:.9g}")
+    assert code == status
+    if status:
+        assert "the solver stepped 48.83 ps after 154.98 ns" in err and "ps given for this run" in err
+    else:
+        assert figures(out)["gain_db"] == pytest.approx(11.0, abs=1e-3) and not err
+    assert run(capsys, "conversion", str(path))[0] == 1
+
+
+@pytest.mark.parametrize("value", ["0", "-24.4", "nan"])
+def test_the_largest_step_option_refuses_a_step_that_is_not_positive(tmp_path, capsys, value):
+    time, values = solver_points(160e-9, 10e6, 1.0)
+    path = write_columns(tmp_path / "raw.txt", time, values)
+    code, _, err = run(capsys, "conversion", str(path), "--largest-step-ps", value)
+    assert code == 1 and "largest step" in err and err.count("\n") == 1
+
+
 BAD_FILES = {
     "empty": ("", "is empty"),
     "blank": ("\n  \n", "is empty"),
