@@ -6,7 +6,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 TIMED := scripts/timed
 
-.PHONY: run check setup kit netlist layout reduced test signoff pending views op figures crosscheck noise-check compare-c compare-decks clean
+.PHONY: run check setup kit netlist layout reduced test signoff pending views op figures crosscheck noise-check compare-c compare-decks probe-steps clean
 
 run: setup kit
 	$(MAKE) --no-print-directory netlist
@@ -131,3 +131,24 @@ compare-decks: setup kit
 	-signoff sim signoff/bhmix.toml $(COMPARE_SIM) --out build/compare/new_run
 	$(PY) -m irismixsizer.cli compare build/compare/ref/build/compare/ref_run build/compare/new_run \
 		--out doc/compare_decks.md
+
+# the conversion bench at typ with the solver's largest step from 12.2 to 48.8 ps, by cubic spline and by linearize,
+# and the two-tone bench at 24.4 and 36.6 ps, on the reduced netlist, outside CI; writes doc/probe_steps.md.
+# signoff sim exits 1 on a missed row (gain_flatness) and when the post refuses a step above 24.4 ps, so the
+# report, which checks the deck, netlist, waveform and post of every run folder, judges the runs.
+PROBE := build/probe_steps
+PROBE_JOBS ?= 3
+PROBE_VARIANTS := $(foreach method,spline linearize,$(foreach step,12p2 18p3 24p4 36p6 48p8,conversion_$(method)_$(step))) \
+	twotone_spline_24p4 twotone_spline_36p6
+probe-steps: setup kit reduced
+	rm -rf $(PROBE) && mkdir -p $(PROBE)
+	@printf 'jobs %s\ncores %s\nmachine %s\nbefore %s\n' $(PROBE_JOBS) $$(nproc) $$(nproc --all) \
+		"$$(cut -d' ' -f1-3 /proc/loadavg)" > $(PROBE)/load.txt
+	$(MAKE) --no-print-directory -j $(PROBE_JOBS) $(PROBE_VARIANTS:%=$(PROBE)/%/signoff.log)
+	@printf 'after %s\n' "$$(cut -d' ' -f1-3 /proc/loadavg)" >> $(PROBE)/load.txt
+	$(PY) -m irismixsizer.probe_steps report $(PROBE) --out doc/probe_steps.md
+
+$(PROBE)/%/signoff.log:
+	$(PY) -m irismixsizer.probe_steps deck $* --views $(PROBE)/$*/views
+	signoff sim signoff/bhmix.toml $(firstword $(subst _, ,$*)) --corner typ -D views=$(PROBE)/$*/views \
+		--out $(PROBE)/$*/run > $@.part 2>&1; echo "exit $$?" >> $@.part; mv $@.part $@

@@ -10,6 +10,7 @@ irismixsizer sizes a balanced bipolar harmonic mixer from the closed-form analys
 | [doc/theory.md](doc/theory.md) | the paper's analysis by two routes, and the figures in `doc/figures/` |
 | [doc/crosscheck.md](doc/crosscheck.md) | bench figures against their second routes (generated) |
 | [doc/noise_check.md](doc/noise_check.md), [doc/noise_check_slow.md](doc/noise_check_slow.md) | the noise engine against a transient with trnoise sources and the real LO, at the typical and slow corners (generated) |
+| [doc/probe_steps.md](doc/probe_steps.md) | the conversion gain, output offset and IIP3 against the solver's largest step, by cubic spline and by linearize, on the reduced netlist (generated) |
 | [doc/design_review.rst](doc/design_review.rst) | the findings of the reviews of the plan and of the first landed layout, the crossings probe, and what covers each |
 | [doc/ci_budget.md](doc/ci_budget.md) | measured time of every CI step |
 
@@ -33,10 +34,11 @@ The first two commands start from a fresh clone and do all the set-up (a virtual
 | `make noise-check` | compares the noise engine with a transient of the extracted block in which trnoise sources stand for the dominant devices and the RF source, at the corner `NOISE_CHECK_CORNER` (typ) of the run `NOISE_CHECK_RUN` (`build/signoff/bhmix`) with `NOISE_CHECK_WORKERS` (2) runs at a time (doc/noise.md, Check with trnoise and the real LO) | `make signoff` |
 | `make compare-decks` | runs the conversion, two-tone and noise benches at typ and slow on the tree and on the decks of commit `REF` (7954141) with Magic's unreduced netlist, and writes `doc/compare_decks.md`, which fails any figure that moved more than its tolerance (doc/ci_budget.md, Reduced netlist and step) | nothing |
 | `make compare-c` | the conversion bench on a capacitance-only extraction of the drawn layout, for comparison with the sign-off's resistance and capacitance figures | `make layout` |
+| `make probe-steps` | runs the conversion bench at typ on the reduced netlist with the solver's largest step at 12.2, 18.3, 24.4, 36.6 and 48.8 ps, each with a cubic spline and with linearize onto the 12.2 ps grid, and the two-tone bench at 24.4 and 36.6 ps, `PROBE_JOBS` (3) at a time, and writes `doc/probe_steps.md` with the figures and the wall time of each run | `make layout` |
 | `make pending` | prints the open rows of `signoff/pending` | nothing |
 | `make clean` | removes `build/` | nothing |
 
-`.ci/run` installs what it needs and then runs `make check`. `make crosscheck`, `make noise-check`, `make compare-c`, `make compare-decks` and `make figures` run outside CI. `make run` and `make op` simulate what the sizes give, while `make signoff` and `make check` simulate the committed views, which signoff's rebuilt check holds equal to a fresh render. `irismixsizer theory` prints the paper's worked examples and writes its figures to `build/figures`.
+`.ci/run` installs what it needs and then runs `make check`. `make crosscheck`, `make noise-check`, `make compare-c`, `make compare-decks`, `make probe-steps` and `make figures` run outside CI. `make run` and `make op` simulate what the sizes give, while `make signoff` and `make check` simulate the committed views, which signoff's rebuilt check holds equal to a fresh render. `irismixsizer theory` prints the paper's worked examples and writes its figures to `build/figures`.
 
 ## Tools that the project needs
 
