@@ -194,7 +194,8 @@ def read_run(variant, run, expected_tran, reduced_body):
     figures = {name: figures[name] for name in FIGURES[variant.bench]}
 
     post = folder / "post.log"
-    if variant.step > measure.SOLVER_STEP * (1 + measure.STEP_TOLERANCE):
+    # linearize leaves a uniform file, which the post reads at any largest step
+    if variant.method == "spline" and variant.step > measure.SOLVER_STEP * (1 + measure.STEP_TOLERANCE):
         text = post.read_text() if post.is_file() else ""
         if REFUSAL not in text:
             raise ProbeError(f"{post}: the bench's post did not refuse a step of {variant.step * 1e12:.4g} ps")
@@ -305,7 +306,8 @@ def document_paragraph(header, load):
             "`linearize` before `wrdata`, which interpolates every vector linearly onto the grid of tstep "
             "(12.2 ps) from tstart to tstop. The figures are read by `irismixsizer.measure`, as the bench's post "
             "reads them, with the row's largest step as the limit of the solver's step. Up to 24.4 ps the post's "
-            "printed value was checked equal, and above 24.4 ps the post refused the file, as it must. The wall "
+            "printed value was checked equal, as it was for every linearize row, whose file is uniform, and above "
+            "24.4 ps the post refused the cubic spline row's file, as it must. The wall "
             "time is that of ngspice, from its command file to the last write of its log, with one thread for "
             f"each run and {load['jobs']} runs at a time on {load['cores']} of the machine's {load['machine']} "
             f"cores. The machine's load averages over 1, 5 and 15 min were {load['before']} before the runs and "

@@ -202,16 +202,28 @@ def test_a_post_without_the_figure_fails(run):
         read(run)
 
 
-def test_a_step_above_the_benches_needs_the_posts_refusal(run):
-    wide = Variant("conversion", "linearize", 3 * measure.TIME_STEP)
-    tran = "tran 1.220703125e-11 2.25e-07 0 3.662109375e-11"
+def test_a_spline_step_above_the_benches_needs_the_posts_refusal(run):
+    wide = Variant("conversion", "spline", 3 * measure.TIME_STEP)
+    tran = "tran 3.662109375e-11 2.25e-07"
     path = typ(run) / "run.sp"
-    path.write_text(path.read_text().replace(TRAN, tran))
+    path.write_text(path.read_text().replace(TRAN, tran).replace("linearize\n", ""))
     with pytest.raises(ProbeError, match="the bench's post did not refuse a step of 36.62 ps"):
         read(run, variant=wide, tran=tran)
     (typ(run) / "post.log").write_text(f"measure conversion: x.txt: the solver stepped 36.62 ps after 1 ns, "
                                        f"{probe_steps.REFUSAL}\n")
     assert read(run, variant=wide, tran=tran).figures["gain_db"] == pytest.approx(12.0412, abs=1e-4)
+
+
+def test_a_linearize_step_above_the_benches_is_checked_against_the_post(run):
+    wide = Variant("conversion", "linearize", 3 * measure.TIME_STEP)
+    tran = "tran 1.220703125e-11 2.25e-07 0 3.662109375e-11"
+    path = typ(run) / "run.sp"
+    path.write_text(path.read_text().replace(TRAN, tran))
+    assert read(run, variant=wide, tran=tran).figures["gain_db"] == pytest.approx(12.0412, abs=1e-4)
+    post = typ(run) / "post.log"
+    post.write_text(post.read_text().replace("output_offset_mv = 0.0500", "output_offset_mv = 0.0600"))
+    with pytest.raises(ProbeError, match="the bench printed output_offset_mv = 0.06, the probe reads 0.0500"):
+        read(run, variant=wide, tran=tran)
 
 
 def test_the_wall_time_needs_both_files(run):
