@@ -134,7 +134,7 @@ compare-decks: setup kit
 
 # the conversion bench at typ with the solver's largest step from 12.2 to 48.8 ps, by cubic spline and by linearize,
 # and the two-tone bench at 24.4 and 36.6 ps, on the reduced netlist, outside CI; writes doc/probe_steps.md.
-# signoff sim exits 1 on a missed row (gain_flatness) and when the post refuses a step above 24.4 ps, so the
+# signoff sim exits 1 when the post refuses a cubic spline step above 24.4 ps (and on any missed row), so the
 # report, which checks the deck, netlist, waveform and post of every run folder, judges the runs.
 PROBE := build/probe_steps
 PROBE_JOBS ?= 3
