@@ -14,8 +14,9 @@ TIME_STEP = WINDOW / WINDOW_SAMPLES
 
 # The benches write the solver's own points, at most SOLVER_STEP apart, and the measurement puts
 # them on the TIME_STEP grid with a cubic spline. ngspice's linearize interpolates linearly instead,
-# which read the 2.41 GHz tone at the pins 0.35% low at a 12.2 ps step (gain 0.03 dB high) and 4.5%
-# low at 48.8 ps, while the spline read the same gain within 0.001 dB at 12.2, 18.3 and 24.4 ps.
+# which read the 2.41 GHz tone at the pins 0.35% low at a 12.2 ps step (gain 0.03 dB high) and 4.7%
+# low at 48.8 ps, while the spline read the same gain within 0.001 dB at 12.2, 18.3 and 24.4 ps
+# (make probe-steps, doc/probe_steps.md).
 SOLVER_STEP = 2 * TIME_STEP
 STEP_TOLERANCE = 1e-3
 

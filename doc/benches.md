@@ -13,7 +13,7 @@ Every bench is an ngspice deck rendered from a template in `irismixsizer/templat
 
 ## Sampling
 
-The benches limit ngspice's step to 24.4140625 ps and write the solver's own points. The measurement puts them on a grid of 100 ns / 8192 = 12.20703125 ps with a cubic spline, and refuses a file in which the solver stepped further. `linearize`, which interpolates linearly, read the 2.41 GHz tone at the pins 0.35% low at a 12.2 ps step, so the gains recorded up to commit 7954141 read about 0.03 dB high, while the spline gave the same gain within 0.001 dB at 12.2, 18.3 and 24.4 ps (doc/ci_budget.md, Reduced netlist and step). Each figure is taken over a 100 ns window, which holds a whole number of periods of every tone used (10 to 50 MHz, 1.2 GHz, 2.41, 2.43 and 2.44 GHz), so a single DFT bin gives each tone without leakage. A window that is not coherent, not on the grid or not inside the file stops the measurement.
+The benches limit ngspice's step to 24.4140625 ps and write the solver's own points. The measurement puts them on a grid of 100 ns / 8192 = 12.20703125 ps with a cubic spline, and refuses a file in which the solver stepped further. `linearize`, which interpolates linearly, read the 2.41 GHz tone at the pins 0.35% low at a 12.2 ps step, so the gains recorded up to commit 7954141 read about 0.03 dB high, while the spline gave the same gain within 0.001 dB at 12.2, 18.3 and 24.4 ps (`make probe-steps`, doc/probe_steps.md). Each figure is taken over a 100 ns window, which holds a whole number of periods of every tone used (10 to 50 MHz, 1.2 GHz, 2.41, 2.43 and 2.44 GHz), so a single DFT bin gives each tone without leakage. A window that is not coherent, not on the grid or not inside the file stops the measurement.
 
 | Bench | Windows (start, length) | Levels | Run length |
 |---|---|---|---|

@@ -58,17 +58,9 @@ Four changes cut the cost of a simulated nanosecond, and two more cut work that 
 
 The extracted netlist holds 2217 equations, most of them the internal and thermal nodes of the 132 npn13G2 and the 145 MOS fingers. Magic meshes the large nets, VSS above all, with resistors of 10 kΩ to 1e15 Ω beside paths of a few ohms, and at the 12.2 ps step the LU factorisation of that matrix took 57% of the run. `irismixsizer reduce` drops a resistor when the rest of its net joins its two ends through at most 0.1% of its own resistance, largest first, and it stops with an error when the resistance between any two device terminals of a net moves by more than 0.5%. On the layout of commit ab23c34, `make netlist layout reduced` drops 625 of the 1681 resistors, and the largest move over the 7458 pairs of device terminals is 0.143%, from 19.562 to 19.590 Ω between two substrate taps of VSS. Up to commit 0379dd2 the guard measured each terminal against the first node of its net only and reported 0.11% for the same drops (design review, case 24). The exact solves of commit ab23c34 take about 6 s of one core on this extraction, where the pseudo-inverse took a fraction of a second. Every device and every capacitor stays as Magic extracted it, so the Monte Carlo draws the same instances as on Magic's netlist (design review, case 22). signoff simulates the result through `extracted = "build/reduced/bhmix.spice"`, and its pex check reports the 1056 resistors and 3660 fF that remain.
 
-ngspice's `linearize` interpolates linearly between the solver's points, which read the 2.41 GHz tone at the pins low by about (2π f h)²/12. The same conversion run on the reduced netlist gave these gains (doc/benches.md, Sampling):
+ngspice's `linearize` interpolates linearly between the solver's points, which read the 2.41 GHz tone at the pins low by about (2π f h)²/12. `make probe-steps` runs the conversion bench at typ with the solver's largest step from 12.2 to 48.8 ps, read by the cubic spline and by linearize, and the two-tone bench at 24.4 and 36.6 ps, on the 0.1% reduction that is signed off. doc/probe_steps.md holds its table, made at commit 69c7bd2 (doc/benches.md, Sampling). The spline gives 12.0561, 12.0570 and 12.0565 dB at 12.2, 18.3 and 24.4 ps, within 0.001 dB, while linearize at 12.2 ps reads 0.030 dB high, as the decks up to commit 7954141 did. From 24.4 to 36.6 ps the spline's gain moves by +0.016 dB and IIP3 by −0.24 dB, beyond the 0.2 dB tolerance of IIP3. The benches therefore step at 24.4 ps and write the solver's own points, and the measurement refuses a file whose solver stepped further.
 
-| Largest step | linearize onto 12.2 ps | cubic spline onto 12.2 ps | Output offset | Wall time |
-|---|---|---|---|---|
-| 12.2 ps | 12.0845 dB | 12.0546 dB | 0.0216 mV | 121.6 s |
-| 18.3 ps | 12.1120 dB | 12.0547 dB | 0.0233 mV | 89.5 s |
-| 24.4 ps | 12.1585 dB | 12.0544 dB | 0.0233 mV | 67.3 s |
-| 36.6 ps | | 12.0699 dB | 0.0230 mV | 55.4 s |
-| 48.8 ps | | 12.0776 dB | 0.0279 mV | 41.5 s |
-
-These runs used a reduction at 1% in place of 0.1%, which moved the output offset by 0.02 mV and was not taken. The gains are the difference that the step makes. The spline holds the gain within 0.001 dB up to 24.4 ps, while the figures of the present decks, which used linearize at 12.2 ps, read 0.03 dB high. The benches therefore step at 24.4 ps and write the solver's own points, and the measurement refuses a file whose solver stepped further.
+The table that stood here up to commit 0379dd2 was run on a 1% reduction, which was not taken, and named no command. Its spline gains lay 0.0015 to 0.0023 dB below those of doc/probe_steps.md, but its output offset was about 0.02 mV lower and its IIP3 move at 36.6 ps was −0.27 dB.
 
 The changes were held to the present decks by `make compare-decks`, which runs the conversion, two-tone and noise benches at typ and slow on the tree and on commit 7954141 with Magic's unreduced netlist. Its last run was `make compare-decks COMPARE_JOBS=3` at commit 3941575, and doc/compare_decks.md holds its table: 0 of 14 figures moved more than their tolerance. The moves, new less reference:
 
@@ -91,7 +83,7 @@ The output offset of the same decks repeats only to about 0.004 mV between two e
 | Lever | What it gave | Why not |
 |---|---|---|
 | settling of 20 ns in place of 50 ns (conversion, two-tone, noise referral) | 8 to 20% of each of those runs | the output offset at slow moved by −0.0114 mV, beyond 0.01 mV |
-| largest step 36.6 ps with the spline | 25 to 30% of every transient | IIP3 at typ moved by −0.27 dB, beyond 0.2 dB |
+| largest step 36.6 ps with the spline | 15 to 24% of the conversion and two-tone runs (doc/probe_steps.md) | IIP3 at typ moved by −0.24 dB, beyond 0.2 dB (doc/probe_steps.md) |
 | MOS fingers merged into one instance for each device, each finger tied to the merged terminal through N ρ for ρ of 1 mΩ to 0.5 Ω | 1.2 to 1.5 times faster on the reduced netlist | gain +0.05 to +0.07 dB (−0.02 dB at 0.5 Ω with −0.46% of current), lowest tail VDS −3 mV, and the kit's mismatch per instance (design review, case 22) |
 | coupling capacitance of each pair of nets lumped onto one pair of nodes | 1.3 times faster | output offset from 0.044 to 0.175 mV |
 | reduction at 1% in place of 0.1% | a further 12% | output offset −0.02 mV |
