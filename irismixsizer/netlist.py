@@ -3,7 +3,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import measure
+from . import drift, measure
 from . import sizes as sizes_module
 
 TEMPLATES = Path(__file__).parent / "templates"
@@ -38,7 +38,13 @@ def context(sizes, sizes_path):
     values["gain_rf_steps"] = steps([sizes["bench"]["rf_amplitude_v"], 0.0, 0.0], measure.CONVERSION_WINDOWS)
     available = [2 * math.sqrt(2 * measure.REFERENCE_RESISTANCE * 1e-3 * 10 ** (dbm / 10)) for dbm in measure.TWOTONE_LEVELS_DBM]
     values["rf_steps"] = steps(available, measure.TWOTONE_WINDOWS)
+    values.update(drift_stop_s=drift.STOP, drift_file=drift.FILE, drift_columns=drift.COLUMNS)
     return values
+
+
+def probe_values(probe, lo_amplitude):
+    return {"about": probe.about, "lo_peak_v": lo_amplitude * 10 ** (probe.lo_db / 20),
+            "extra_vb_f": probe.extra_vb_f, "hold_vb": probe.hold_vb}
 
 
 def steps(levels, windows):
@@ -55,12 +61,15 @@ def render(sizes_path, out_dir):
     values = context(sizes, sizes_path)
     env = environment()
     out_dir = Path(out_dir)
-    jobs = [("bhmix.spice.j2", out_dir / "cells" / "bhmix.spice")]
-    jobs += [(f"{bench}.sp.j2", out_dir / "benches" / f"{bench}.sp") for bench in BENCHES]
+    jobs = [("bhmix.spice.j2", out_dir / "cells" / "bhmix.spice", {})]
+    jobs += [(f"{bench}.sp.j2", out_dir / "benches" / f"{bench}.sp", {}) for bench in BENCHES]
+    # the probe decks stay out of build/benches, which signoff's rebuilt check holds equal to the committed benches
+    jobs += [("drift.sp.j2", out_dir / "probes" / f"{probe.name}.sp",
+              {"probe": probe_values(probe, sizes["bench"]["lo_amplitude_v"])}) for probe in drift.PROBES]
     texts = []
-    for template, path in jobs:
+    for template, path, extra in jobs:
         try:
-            texts.append((path, env.get_template(template).render(values)))
+            texts.append((path, env.get_template(template).render(values | extra)))
         except jinja2.UndefinedError as error:
             raise sizes_module.SizesError(f"{template}: {error.message}") from error
     if out_dir.exists() and not out_dir.is_dir():
