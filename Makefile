@@ -6,7 +6,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 TIMED := scripts/timed
 
-.PHONY: run check setup kit netlist layout reduced test signoff pending views op figures crosscheck noise-check compare-c compare-decks clean
+.PHONY: run check setup kit netlist layout reduced test signoff pending views op figures crosscheck noise-check compare-c compare-decks probe-drift clean
 
 run: setup kit
 	$(MAKE) --no-print-directory netlist
@@ -131,3 +131,20 @@ compare-decks: setup kit
 	-signoff sim signoff/bhmix.toml $(COMPARE_SIM) --out build/compare/new_run
 	$(PY) -m irismixsizer.cli compare build/compare/ref/build/compare/ref_run build/compare/new_run \
 		--out doc/compare_decks.md
+
+# the bias drift after the LO starts, on the reduced extraction of a fresh layout, outside CI: the drift deck at typ
+# and slow, at typ with the kit's mismatch for the first four samples, and its three changed decks at typ, each run
+# in a folder of its own under build/probe_drift; writes doc/probe_drift.md
+DRIFT := build/probe_drift
+DRIFT_PROBES := drift drift_vb_held drift_vb_25p drift_lo_6db
+DRIFT_JOBS ?= 3
+probe-drift: setup kit
+	$(MAKE) --no-print-directory netlist layout reduced
+	rm -rf $(DRIFT) && mkdir -p $(DRIFT)
+	{ cat signoff/bhmix.toml; for probe in $(DRIFT_PROBES); do \
+		printf '\n[[bench]]\nname = "%s"\ndeck = "build/probes/%s.sp"\n' $$probe $$probe; done; } > $(DRIFT)/bhmix_drift.toml
+	signoff sim $(DRIFT)/bhmix_drift.toml drift --corner typ,slow -j $(DRIFT_JOBS) --out $(DRIFT)/plain
+	signoff sim $(DRIFT)/bhmix_drift.toml drift --samples 4 -j $(DRIFT_JOBS) --out $(DRIFT)/mismatch
+	signoff sim $(DRIFT)/bhmix_drift.toml $(filter-out drift,$(DRIFT_PROBES)) --corner typ -j $(DRIFT_JOBS) \
+		--out $(DRIFT)/variants
+	$(PY) -m irismixsizer.drift $(DRIFT) --out doc/probe_drift.md

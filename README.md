@@ -32,11 +32,12 @@ The first two commands start from a fresh clone and do all the set-up (a virtual
 | `make crosscheck` | compares the gain and IIP3 of a signoff run with their second routes at all five corners and writes `doc/crosscheck.md` (doc/benches.md, Second routes) | `make signoff` |
 | `make noise-check` | compares the noise engine with a transient of the extracted block in which trnoise sources stand for the dominant devices and the RF source, at the corner `NOISE_CHECK_CORNER` (typ) of the run `NOISE_CHECK_RUN` (`build/signoff/bhmix`) with `NOISE_CHECK_WORKERS` (2) runs at a time (doc/noise.md, Check with trnoise and the real LO) | `make signoff` |
 | `make compare-decks` | runs the conversion, two-tone and noise benches at typ and slow on the tree and on the decks of commit `REF` (7954141) with Magic's unreduced netlist, and writes `doc/compare_decks.md`, which fails any figure that moved more than its tolerance (doc/ci_budget.md, Reduced netlist and step) | nothing |
+| `make probe-drift` | draws and extracts a fresh layout and runs the drift probe decks (LO on from t = 0, no RF) with `signoff sim` on the reduced netlist at typ and slow, at typ with the kit's mismatch for the first four samples, and with VB held, 25 pF more on VB or the LO 6 dB lower at typ, each run in its own folder under `build/probe_drift`, and writes `doc/probe_drift.md` | nothing |
 | `make compare-c` | the conversion bench on a capacitance-only extraction of the drawn layout, for comparison with the sign-off's resistance and capacitance figures | `make layout` |
 | `make pending` | prints the open rows of `signoff/pending` | nothing |
 | `make clean` | removes `build/` | nothing |
 
-`.ci/run` installs what it needs and then runs `make check`. `make crosscheck`, `make noise-check`, `make compare-c`, `make compare-decks` and `make figures` run outside CI. `make run` and `make op` simulate what the sizes give, while `make signoff` and `make check` simulate the committed views, which signoff's rebuilt check holds equal to a fresh render. `irismixsizer theory` prints the paper's worked examples and writes its figures to `build/figures`.
+`.ci/run` installs what it needs and then runs `make check`. `make crosscheck`, `make noise-check`, `make compare-c`, `make compare-decks`, `make probe-drift` and `make figures` run outside CI. `make run` and `make op` simulate what the sizes give, while `make signoff` and `make check` simulate the committed views, which signoff's rebuilt check holds equal to a fresh render. `irismixsizer theory` prints the paper's worked examples and writes its figures to `build/figures`.
 
 ## Tools that the project needs
 
@@ -50,7 +51,7 @@ The limits are `signoff/bhmix.limits.toml`, a copy of the locked specification, 
 |---|---|
 | `design/bhmix.sizes.toml` | the sizes, with the name of what made them |
 | `irismixsizer/` | the Python package: sizes schema, netlist rendering, theory, measurement, noise engine, command line |
-| `irismixsizer/templates/` | jinja2 templates of the cell and of every bench |
+| `irismixsizer/templates/` | jinja2 templates of the cell, of every bench and of the drift probe decks (rendered into `build/probes`, outside the rebuilt check) |
 | `cells/bhmix.spice`, `benches/*.sp` | generated netlist and benches, committed, and held equal to a fresh render by signoff's rebuilt check |
 | `layout/bhmix.py` | the KLayout layout generator |
 | `signoff/` | signoff configuration, locked limits and the open rows |
