@@ -209,8 +209,8 @@ def read_text(path):
         raise MeasureError(f"{path}: cannot be read ({error})") from None
 
 
-def deck_of(run):
-    """Check the seed and models of the deck that signoff ran, and return the sha256 of the GDS its netlist names."""
+def check_deck(run):
+    """Refuse a run whose deck has another seed or other models than the run needs."""
     deck = read_text(run.folder / "run.sp")
     seeds = re.findall(r"^\.option\b.*\bseed=(\d+)", deck, re.MULTILINE)
     if len(seeds) != 1:
@@ -221,21 +221,32 @@ def deck_of(run):
                            f"models, the run needs seed {run.seed} with mismatch")
     if run.seed is None and mismatch:
         raise MeasureError(f"{run.folder}: the deck has the mismatch models, the run has no seed")
-    netlist = read_text(run.folder / "cells.spice")
-    gds = re.search(r"^\* reduced by irismixsizer reduce .* \(sha256 ([0-9a-f]{64})\)", netlist, re.MULTILINE)
+
+
+def circuit(text):
+    return [line.strip() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+
+
+def reduced_netlist(path):
+    """The lines of a netlist written by irismixsizer reduce, without comments, and the sha256 of its GDS."""
+    text = read_text(path)
+    gds = re.search(r"^\* reduced by irismixsizer reduce .* \(sha256 ([0-9a-f]{64})\)", text, re.MULTILINE)
     if not gds:
-        raise MeasureError(f"{run.folder / 'cells.spice'}: not a netlist reduced by irismixsizer reduce")
-    return gds.group(1)
+        raise MeasureError(f"{path}: not a netlist reduced by irismixsizer reduce")
+    return circuit(text), gds.group(1)
 
 
-def measure_runs(root):
-    results, layouts = [], set()
+def measure_runs(root, reduced):
+    """signoff copies the configured netlist into each run without its comments, so the copy is compared line by
+    line with the reduced netlist."""
+    lines, gds = reduced_netlist(reduced)
+    results = []
     for run in runs(root):
-        layouts.add(deck_of(run))
+        check_deck(run)
+        if circuit(read_text(run.folder / "cells.spice")) != lines:
+            raise MeasureError(f"{run.folder / 'cells.spice'}: the circuit differs from {reduced}")
         results.append((run, figures(measure.read_waveform(run.folder / FILE), run.probe)))
-    if len(layouts) != 1:
-        raise MeasureError(f"the runs under {root} simulated the netlists of {len(layouts)} layouts")
-    return results, layouts.pop()
+    return results, gds
 
 
 # document
@@ -253,7 +264,7 @@ def net_table(found):
     return rows
 
 
-def report(results, layout, root):
+def report(results, layout, root, reduced):
     by_label = {run.label: (run, found) for run, found in results}
     plain = [by_label[label] for label in ("typ", "slow")]
     seeded = [by_label[f"typ, seed {seed}"] for seed in SEEDS]
@@ -287,7 +298,8 @@ def report(results, layout, root):
     paragraph = (
         f" from the runs under `{root}` that `make probe-drift` writes. Each run is `signoff sim` of a probe deck "
         "rendered by `irismixsizer netlist` into `build/probes` from `irismixsizer/templates/drift.sp.j2`, on the "
-        f"reduced extraction `build/reduced/bhmix.spice` of the layout with sha256 {layout[:12]}. The LO is on from "
+        f"reduced extraction `{reduced}` of the layout with sha256 {layout[:12]}, which each run's copy of the "
+        "netlist matches line by line. The LO is on from "
         "t = 0 at the nominal drive and the RF source is at 0 V, with the balun and load of the conversion bench. "
         f"The solver steps at most {measure.SOLVER_STEP * 1e12:.4f} ps for {STOP * 1e9:g} ns. The LO-off values are "
         "the dc solution at t = 0, where the LO source is at 0 V. Every other value is the mean over the LO period "
@@ -319,16 +331,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m irismixsizer.drift",
                                      description="measure the bias drift of the make probe-drift runs")
     parser.add_argument("root", help="folder of the runs (build/probe_drift)")
+    parser.add_argument("--reduced", default="build/reduced/bhmix.spice", help="the netlist that the runs simulated")
     parser.add_argument("--out", default="doc/probe_drift.md")
     args = parser.parse_args(argv)
 
     try:
-        results, layout = measure_runs(args.root)
+        results, layout = measure_runs(args.root, args.reduced)
     except MeasureError as error:
         print(f"irismixsizer drift: {error}", file=sys.stderr)
         return 1
     command = " ".join(["python -m irismixsizer.drift", *argv])
-    paragraph, table, closing = report(results, layout, args.root)
+    paragraph, table, closing = report(results, layout, args.root, args.reduced)
     try:
         made.document(args.out, command, "Bias drift after the LO starts", paragraph, table, closing)
     except OSError as error:
