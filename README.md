@@ -10,6 +10,7 @@ irismixsizer sizes a balanced bipolar harmonic mixer from the closed-form analys
 | [doc/theory.md](doc/theory.md) | the paper's analysis by two routes, and the figures in `doc/figures/` |
 | [doc/crosscheck.md](doc/crosscheck.md) | bench figures against their second routes (generated) |
 | [doc/noise_check.md](doc/noise_check.md), [doc/noise_check_slow.md](doc/noise_check_slow.md) | the noise engine against a transient with trnoise sources and the real LO, at the typical and slow corners (generated) |
+| [doc/probe_drift.md](doc/probe_drift.md) | the bias drift after the LO starts on the reduced netlist, with mismatch and with changed decks (generated) |
 | [doc/design_review.rst](doc/design_review.rst) | the findings of the reviews of the plan and of the first landed layout, the crossings probe, and what covers each |
 | [doc/ci_budget.md](doc/ci_budget.md) | measured time of every CI step |
 
