@@ -91,29 +91,13 @@ The output offset of the same decks repeats only to about 0.004 mV between two e
 
 ## Bias drift after the LO starts
 
-Every bench that starts the LO waits 50 ns before it measures, and the trim search must wait for the same drift. It was measured on Magic's netlist of commit 7954141 at typ and slow, with the LO on from t = 0 and no RF, the solver stepping at 24.4 ps for 500 ns, and each net averaged over whole LO periods.
+Every bench that starts the LO waits 50 ns before it measures, and the trim search must wait for the same drift. `make probe-drift` measures it on the 0.1% reduction that is signed off, with the LO on from t = 0 and no RF, the solver stepping at up to 24.4 ps for 500 ns, and each net averaged over whole LO periods, at typ and slow, at typ with the kit's mismatch for seeds 1 to 4, and at typ with three changed decks. doc/probe_drift.md holds its tables, made at commit aa4ac5f.
 
-| Net at typ | LO off | 5 ns | 50 ns | 100 ns | 200 ns | 400 ns |
-|---|---|---|---|---|---|---|
-| VB (mV) | 1049.51 | 1049.40 | 1047.38 | 1045.89 | 1044.66 | 1044.20 |
-| EA (mV) | 295.88 | 310.72 | 308.54 | 307.09 | 305.89 | 305.44 |
-| output common mode (mV) | 678.02 | 666.97 | 671.30 | 672.52 | 673.53 | 673.90 |
-| OUTP − OUTN (mV) | −0.1794 | 0.0403 | 0.0470 | 0.0467 | 0.0463 | 0.0462 |
-| supply current (mA) | 3.2741 | 3.3119 | 3.2849 | 3.2822 | 3.2801 | 3.2793 |
+The drift has a fast part of a few nanoseconds, the output node and the tails taking up the LO's rectified current, and a slow part with a time constant of 80.8 ns at typ and 79.4 ns at slow, in which VB falls by 5.2 mV from 5 ns to 400 ns at typ (4.0 mV at slow) and EA, the supply current and the output common mode follow it. The slow part comes from the base-bias loop. The LO current through RT puts 43.7 mV peak of LO ripple on VB, and the replica npn13G2, whose base sits on VB, rectifies it, so the loop pulls VB down. Its closed-loop output resistance of about 1.9 kΩ (a dc sweep of a sink on VB) against the 45.6 pF on VB (four 6.35 pF decoupling MIMs and four 5.06 pF LO coupling MIMs, which reach ground through RT and the LO termination) gives 87 ns. The changed decks of `make probe-drift` support this. With VB held at its LO-off value by a source, VB and EA move by no more than 0.13 mV from 5 ns on. With 25 pF more on VB the ripple halves to 22.8 mV and the drift falls to 1.8 mV with 143 ns, and with the LO 6 dB lower the ripple is 21.9 mV and the drift 1.2 mV, about the square of the ripple.
 
-The drift has a fast part of 1.3 to 3 ns, the output node and the tails taking up the LO's rectified current, and a slow part with a time constant of 80 ns at typ (84 ns at slow), in which VB falls by 6 mV (4.4 mV at slow) and EA, the supply current, the output common mode and the gain follow it. The slow part comes from the base-bias loop. The LO current through RT puts about 44 mV peak of LO ripple on VB, and the replica npn13G2, whose base sits on VB, rectifies it, so ER rises by 5.4 mV within 2 ns and the loop pulls VB down by as much. Its closed-loop output resistance of about 1.9 kΩ (a dc sweep of a sink on VB) against the 45.6 pF on VB (four 6.35 pF decoupling MIMs and four 5.06 pF LO coupling MIMs, which reach ground through RT and the LO termination) gives 87 ns. Scratch copies of the deck tested the cause:
+Two more scratch copies of the deck, run on Magic's netlist of commit 7954141 and not committed, so that they name no command, gave the following. With the replica's base fed through 100 Ω and 50 pF, ER rose 0.6 mV in place of 5.4 mV and VB drifted about 0.7 mV after 20 ns. With the self-heating of every npn13G2 off the drift was the same, so self-heating is not its cause. They need edits of the extracted netlist or of the models, and `make probe-drift` does not run them. The same scratch runs showed a second, smaller slow part in PB, NTAIL and NBL (70 to 105 ns) that stays with VB held and accounts for about 0.9 mV of the output common mode and 7 µA of the supply current. Its cause was not found.
 
-| Change in a scratch copy | Result |
-|---|---|
-| VB held at its LO-off value by a source | the slow drift of EA is gone after 5 ns |
-| 25 pF more on VB | ripple 22.8 mV, drift 2.08 mV with 144 ns |
-| LO 6 dB lower | ripple 21.9 mV, drift 1.48 mV, about the square of the ripple |
-| replica base fed through 100 Ω and 50 pF | ER rises 0.6 mV in place of 5.4 mV, VB drifts about 0.7 mV after 20 ns |
-| self-heating of every npn13G2 off | the same drift, so self-heating is not the cause |
-
-A second, smaller slow part in PB, NTAIL and NBL (70 to 105 ns) stays with VB held, and accounts for about 0.9 mV of the output common mode and 7 µA of the supply current. Its cause was not found.
-
-Without mismatch OUTP − OUTN is within 0.01 mV of its value at 400 ns after 4.2 ns at typ and 5.8 ns at slow. The gain takes 114 ns at typ and 110 ns at slow to come within 0.01 dB, so the benches' 50 ns of settling reads it 0.023 dB high at typ and 0.020 dB high at slow, and the supply current 0.09 to 0.15% high. With the kit's mismatch (seeds 1 to 4 at typ) OUTP − OUTN settles to 0.01 mV in 10, 69, 10 and 173 ns, because the drift of VB moves the pairs' offsets, and seed 4's offset at 50 ns is 0.022 mV from its final value. A shorter settling therefore needs the drift itself to be made smaller, for example by filtering the replica's base as in the fourth row, which is a change of the block for the bias issue, not of the bench.
+Without mismatch OUTP − OUTN is within 0.01 mV of its value at 400 ns after 4.4 ns at typ and 6.2 ns at slow. With the kit's mismatch (seeds 1 to 4 at typ) it settles in 10.3, 69.6, 10.7 and 172.9 ns, because the drift of VB moves the pairs' offsets, and seed 4's offset at 50 ns is 0.036 mV from its value at 400 ns. The settling of the gain needs an RF tone, which the drift deck does not have, so it was not rerun. On Magic's netlist of commit 7954141, scratch runs with the tone found 114 ns at typ and 110 ns at slow to within 0.01 dB, so that the benches' 50 ns of settling read the gain about 0.02 dB high. A shorter settling needs the drift itself to be made smaller, for example by filtering the replica's base, which is a change of the block for the bias issue, not of the bench.
 
 ## Forecast with the trim benches
 
@@ -121,7 +105,7 @@ The trim DAC and its controller are not built yet, so one sample of the trim ben
 
 | Part of one sample | Length |
 |---|---|
-| settling, the worst OUTP − OUTN settling of four mismatch samples (Bias drift after the LO starts) | 172.5 ns |
+| settling, the worst OUTP − OUTN settling of four mismatch samples in the scratch runs (172.9 ns in doc/probe_drift.md) | 172.5 ns |
 | six decisions, each 12.5 ns (five time constants of the output node, 1.48 ns, and the filter, 1 ns) and 2.5 ns averaged | 90 ns |
 | residual, 12.5 ns settling and a 12.5 ns window | 25 ns |
 | gain tone at 2.44 GHz, 7.5 ns settling and a 25 ns window | 32.5 ns |
