@@ -9,7 +9,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import curve_fit
 
-from . import made, measure
+from . import made, measure, reduce
 from .measure import MeasureError
 
 
@@ -230,10 +230,10 @@ def circuit(text):
 def reduced_netlist(path):
     """The lines of a netlist written by irismixsizer reduce, without comments, and the sha256 of its GDS."""
     text = read_text(path)
-    gds = re.search(r"^\* reduced by irismixsizer reduce .* \(sha256 ([0-9a-f]{64})\)", text, re.MULTILINE)
-    if not gds:
+    gds = reduce.named_layout(text)
+    if gds is None:
         raise MeasureError(f"{path}: not a netlist reduced by irismixsizer reduce")
-    return circuit(text), gds.group(1)
+    return circuit(text), gds
 
 
 def measure_runs(root, reduced):

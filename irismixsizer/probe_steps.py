@@ -1,5 +1,4 @@
 import argparse
-import hashlib
 import re
 import shutil
 import sys
@@ -8,7 +7,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import made, measure
+from . import made, measure, reduce
 from .crosscheck import CrosscheckError, printed
 
 CORNER = "typ"
@@ -236,13 +235,13 @@ def tables(results):
 def reduction_header(reduced, gds):
     try:
         first = Path(reduced).read_text().splitlines()[0]
-        digest = hashlib.sha256(Path(gds).read_bytes()).hexdigest()
-    except (OSError, IndexError) as error:
+        digest = reduce.gds_digest(gds)
+    except (OSError, IndexError, reduce.ReduceError) as error:
         raise ProbeError(f"cannot read {reduced} and {gds} ({error})") from None
-    named = re.match(r"\* reduced by irismixsizer reduce .* \(sha256 ([0-9a-f]{64})\)", first)
-    if not named:
+    named = reduce.named_layout(first)
+    if named is None:
         raise ProbeError(f"{reduced}: the first line names no reduction of a GDS by its sha256")
-    if named[1] != digest:
+    if named != digest:
         raise ProbeError(f"{reduced} is the reduction of another layout than {gds}")
     return first.removeprefix("* ")
 

@@ -22,6 +22,7 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg
 SCALED = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[fpnumkgt])", re.IGNORECASE)
 
 
+HEADER = "* reduced by irismixsizer reduce"
 DIGEST = re.compile(r"\(sha256 ([0-9a-f]{64})\)")
 
 
@@ -255,6 +256,13 @@ def gds_digest(path):
         raise InputError(f"cannot read the layout {path} ({error.strerror})") from None
 
 
+def named_layout(text):
+    """The sha256 of the GDS that the first line of a reduced netlist names, or None."""
+    first = text.split("\n", 1)[0]
+    named = DIGEST.search(first) if first.startswith(HEADER) else None
+    return named[1] if named else None
+
+
 def check_source(reduced, gds):
     """Stop unless the reduced netlist's first line names the SHA-256 of this layout."""
     try:
@@ -263,12 +271,13 @@ def check_source(reduced, gds):
     except (OSError, UnicodeDecodeError) as error:
         raise InputError(f"cannot read the reduced netlist {reduced} "
                          f"({getattr(error, 'strerror', None) or error}); run make reduced") from None
-    named = DIGEST.search(first) if first.startswith("* reduced by irismixsizer reduce") else None
+    named = named_layout(first)
     if named is None:
         raise InputError(f"{reduced} names no layout by its sha256 on its first line; run make reduced")
-    if named[1] != gds_digest(gds):
-        raise ReduceError(f"{reduced} was reduced from another layout than {gds} (sha256 {named[1][:12]}, "
-                          f"the layout {gds_digest(gds)[:12]}); run make reduced")
+    digest = gds_digest(gds)
+    if named != digest:
+        raise ReduceError(f"{reduced} was reduced from another layout than {gds} (sha256 {named[:12]}, "
+                          f"the layout {digest[:12]}); run make reduced")
 
 
 def reduce(text, source="the netlist", ratio=RATIO, tolerance=TERMINAL_TOLERANCE, gds=None):
@@ -298,7 +307,7 @@ def reduce(text, source="the netlist", ratio=RATIO, tolerance=TERMINAL_TOLERANCE
     summary += "; devices and capacitors as extracted"
     origin = source if gds is None else f"{source} of {gds} (sha256 {gds_digest(gds)})"
     body = [line for number, line in enumerate(lines) if number not in dropped]
-    return "\n".join([f"* reduced by irismixsizer reduce from {origin}: {summary}", *body, ""]), summary
+    return "\n".join([f"{HEADER} from {origin}: {summary}", *body, ""]), summary
 
 
 def main(argv=None):
