@@ -23,6 +23,8 @@ A clean clone of commit 86ba125, run as `taskset -c 0,1 env -i PATH=/usr/local/b
 
 A second clean clone, of commit dccb682 (the same decks and Makefile, with only the stamped-document writer of `irismixsizer compare` and `crosscheck` changed), run the same way, was green in 20 min 28 s: install 26 s, tests 66.2 s, drc 88 s, spec 1007 s and faults 113 s. The two quiet runs of the same decks therefore differ by about 11% in the spec step, and the second one is 28 s over the 20 minutes that this budget aims at, while both stay well inside the 30 minutes of a quiet two-core run.
 
+A clean clone of commit 03f45f0, which carries the repairs of the reduction and the two probes of this section's tables (`make probe-steps`, `make probe-drift`), run the same way with the shared folder beside it, was green in 23 min 29 s with SIGNOFF OPEN: install 35 s, reduced 15.0 s, tests 117.9 s, drc 119 s, spec 1094 s and faults 141 s. Its reduction drops the same 625 of 1681 resistors. On the same day a clean clone of commit 0379dd2, the code before those repairs, took about 22 min 30 s with spec at 1108 s while the probes ran on the machine's other cores, so the spec step, which the repairs do not change, ran about 10% slower that day than in the two runs above. The tests grew by about 40 s with the new tests of the reduction, of `make layout` and of the two probes.
+
 The spec step holds 80% of the time. The same decks on commit 7954141 took 2536 s for spec and 234 s for the faults, in a run of 48 min 20 s on the same kind of pinning.
 
 ## Cost of each bench run
