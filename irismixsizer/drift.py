@@ -223,17 +223,13 @@ def check_deck(run):
         raise MeasureError(f"{run.folder}: the deck has the mismatch models, the run has no seed")
 
 
-def circuit(text):
-    return [line.strip() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
-
-
 def reduced_netlist(path):
     """The lines of a netlist written by irismixsizer reduce, without comments, and the sha256 of its GDS."""
     text = read_text(path)
     gds = reduce.named_layout(text)
     if gds is None:
         raise MeasureError(f"{path}: not a netlist reduced by irismixsizer reduce")
-    return circuit(text), gds
+    return reduce.circuit_lines(text), gds
 
 
 def measure_runs(root, reduced):
@@ -243,7 +239,7 @@ def measure_runs(root, reduced):
     results = []
     for run in runs(root):
         check_deck(run)
-        if circuit(read_text(run.folder / "cells.spice")) != lines:
+        if reduce.circuit_lines(read_text(run.folder / "cells.spice")) != lines:
             raise MeasureError(f"{run.folder / 'cells.spice'}: the circuit differs from {reduced}")
         results.append((run, figures(measure.read_waveform(run.folder / FILE), run.probe)))
     return results, gds

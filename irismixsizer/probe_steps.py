@@ -117,10 +117,10 @@ def make_views(variant, views, root="."):
 def body(path):
     """The lines of a netlist that are not comments or blank."""
     try:
-        lines = Path(path).read_text().splitlines()
+        text = Path(path).read_text()
     except OSError as error:
         raise ProbeError(f"{path}: cannot be read ({error.strerror})") from None
-    return [line.strip() for line in lines if line.strip() and not line.lstrip().startswith("*")]
+    return reduce.circuit_lines(text)
 
 
 def widest_step(time):

@@ -256,6 +256,11 @@ def gds_digest(path):
         raise InputError(f"cannot read the layout {path} ({error.strerror})") from None
 
 
+def circuit_lines(text):
+    """The lines of a netlist that are neither blank nor comments, as signoff copies it into each run."""
+    return [line.strip() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+
+
 def named_layout(text):
     """The sha256 of the GDS that the first line of a reduced netlist names, or None."""
     first = text.split("\n", 1)[0]
