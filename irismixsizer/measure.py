@@ -52,6 +52,9 @@ OUTPUT = ("v(outp)", "v(outn)")
 INPUT = ("v(rfp)", "v(rfn)")
 LO_BASE = "v(xdut.loa)"
 
+# drain-source and saturation voltage of each tail, the latter PSP's vdss of a one-finger copy in the bench
+TAILS = (("a", "vds_tail_a", "vdss_tail_a"), ("b", "vds_tail_b", "vdss_tail_b"))
+
 REFERENCE_RESISTANCE = 50.0
 
 # limits
@@ -385,9 +388,45 @@ def output_offset(waveform):
     return 1e3 * float(np.mean(finite_row("the output", output[part])))
 
 
+def tail_margin(waveform):
+    """Least VDS − VDSsat of each tail and of both over the nominal window, and the time of the least in ns.
+
+    VDSsat is PSP's vdss, which a transient leaves at zero where the simulator does not evaluate the
+    model's operating-point outputs, so a saturation voltage that is not positive, or that does not
+    move over the window, stops the measurement instead of passing the tails on their VDS alone.
+    """
+    start, length = CONVERSION_WINDOWS[0]
+    try:
+        part = window(waveform.time, start, length)
+    except MeasureError as error:
+        raise located(waveform, error) from None
+    time = waveform.time[part]
+    figures = {}
+    least_margin = None
+    for side, vds_name, vdss_name in TAILS:
+        vds = waveform.column(vds_name)[part]
+        vdss = waveform.column(vdss_name)[part]
+        flat = np.flatnonzero(vdss <= 0)
+        if flat.size:
+            raise located(waveform, f"{vdss_name} is {vdss[flat[0]]:.6g} V at {time[flat[0]] * 1e9:.6g} ns, "
+                                    f"so the simulator gave no saturation voltage")
+        if np.all(vdss == vdss[0]):
+            raise located(waveform, f"{vdss_name} holds {vdss[0]:.6g} V at every point of the window from "
+                                    f"{start * 1e9:g} ns, so the simulator did not update it in the transient")
+        margin = vds - vdss
+        index = int(np.argmin(margin))
+        figures[f"tail_{side}_margin_v"] = float(margin[index])
+        if least_margin is None or margin[index] < least_margin[0]:
+            least_margin = float(margin[index]), float(time[index])
+    figures["tail_margin_v"] = least_margin[0]
+    figures["tail_margin_at_ns"] = 1e9 * least_margin[1]
+    return figures
+
+
 def conversion(waveform):
     """gain_db and the LO peak at the base in the nominal LO window, flatness_db at 40 MHz over all LO levels,
-    and the output offset in the nominal window."""
+    the output offset and the tails' saturation margin in the nominal window."""
+    tails = tail_margin(waveform)
     figures = signal_gain(waveform)
     offset = output_offset(waveform)
     output = waveform.differential(*OUTPUT)
@@ -400,7 +439,7 @@ def conversion(waveform):
     except MeasureError as error:
         raise located(waveform, error) from None
     return {"gain_db": figures["gain_db"], "flatness_db": spread(levels), "lo_peak_mv": figures["lo_peak_mv"],
-            "output_offset_mv": abs(offset), "outp_minus_outn_mv": offset}
+            "output_offset_mv": abs(offset), "outp_minus_outn_mv": offset, **tails}
 
 
 def twotone_levels(waveform):
@@ -458,6 +497,12 @@ def twotone(waveform):
 MEASUREMENTS = {"conversion": conversion, "twotone": twotone}
 
 
+def printed(name, value):
+    # volts to the microvolt, so that a margin just below zero cannot print as -0.0000
+    decimals = 6 if name.endswith("_v") else 4
+    return f"{name} = {value:.{decimals}f}"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m irismixsizer.measure",
                                      description="measure a bench's wrdata waveform file")
@@ -477,7 +522,7 @@ def main(argv=None):
         if name.endswith("_note"):
             print(f"measure {args.bench}: {name.removesuffix('_note')}_dbm not measured: {value}", file=sys.stderr)
         else:
-            print(f"{name} = {value:.4f}")
+            print(printed(name, value))
     return 0
 
 

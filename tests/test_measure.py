@@ -65,7 +65,23 @@ def segment_values(time, values, windows=measure.CONVERSION_WINDOWS):
     return np.asarray(values, dtype=float)[index]
 
 
-def conversion_file(path, gains_db, end=CONVERSION_END, rf_amplitude=0.01, gain_10_db=None):
+# least saturation margin of each tail, reached once, at a point of the grid inside the nominal window
+TAIL_MARGINS = {"a": (0.025, 6000), "b": (0.035, 10000)}
+
+
+def tail_columns(time, margins=TAIL_MARGINS):
+    """VDS and VDSsat of both tails, with each tail's margin least at its point of margins."""
+    columns = {}
+    for side, (least, index) in margins.items():
+        vdss = 0.14 + cosine(time, 0.002, measure.LO_FREQUENCY, 0.3)
+        offset = time - index * STEP
+        margin = least + 0.02 * (1 - np.cos(2 * np.pi * measure.LO_FREQUENCY * offset)) + 2e6 * np.abs(offset)
+        columns |= {f"vds_tail_{side}": vdss + margin, f"vdss_tail_{side}": vdss}
+    return columns
+
+
+def conversion_file(path, gains_db, end=CONVERSION_END, rf_amplitude=0.01, gain_10_db=None,
+                    tail_margins=TAIL_MARGINS):
     """The 40 MHz gain steps through gains_db over the three LO windows; the 10 MHz gain holds gains_db[0]."""
     time = grid(end)
     # the 2.41 GHz tone stops after the nominal window, so the short windows stay coherent
@@ -78,7 +94,7 @@ def conversion_file(path, gains_db, end=CONVERSION_END, rf_amplitude=0.01, gain_
               + cosine(time, rf_amplitude * gain, measure.FLATNESS_BASEBAND, 0.9)
               + 0.003 + cosine(time, 0.02, measure.LO_FREQUENCY) + cosine(time, 0.01, measure.RF_CARRIER)
               + first * cosine(time, 0.004, measure.CONVERSION_RF))
-    columns = bench_columns(time, output, rf)
+    columns = bench_columns(time, output, rf) | tail_columns(time, tail_margins)
     columns[measure.LO_BASE] = 1.0 + cosine(time, LO_PEAK, measure.LO_FREQUENCY, 0.7) + cosine(time, 0.01, measure.RF_CARRIER)
     return write(path, columns)
 
@@ -665,11 +681,92 @@ def test_conversion_file_end(tmp_path):
     # the third window ends one step before the last sample of a run to CONVERSION_END
     last = math.floor(CONVERSION_END / STEP + 1e-9) * STEP - STEP
     whole = measure.conversion(measure.read_waveform(conversion_file(tmp_path / "whole.txt", (11, 10, 12), last)))
-    assert set(whole) == {"gain_db", "flatness_db", "lo_peak_mv", "output_offset_mv", "outp_minus_outn_mv"}
+    assert set(whole) == {"gain_db", "flatness_db", "lo_peak_mv", "output_offset_mv", "outp_minus_outn_mv",
+                          "tail_a_margin_v", "tail_b_margin_v", "tail_margin_v", "tail_margin_at_ns"}
     for name, end in [("short", last - STEP), ("nominal", NOMINAL + measure.WINDOW)]:
         path = conversion_file(tmp_path / f"{name}.txt", (11, 10, 12), end)
         with pytest.raises(MeasureError, match="not inside the time scale"):
             measure.conversion(measure.read_waveform(path))
+
+
+def test_conversion_tail_margin(files):
+    found = measure.conversion(measure.read_waveform(files["conversion"]))
+    assert found["tail_a_margin_v"] == pytest.approx(0.025, abs=1e-8)
+    assert found["tail_b_margin_v"] == pytest.approx(0.035, abs=1e-8)
+    assert found["tail_margin_v"] == pytest.approx(0.025, abs=1e-8)
+    assert found["tail_margin_at_ns"] == pytest.approx(6000 * STEP * 1e9, abs=1e-6)
+
+
+# tail saturation margin, on files of ten-nanosecond points in tests/cases/measure
+
+def tail_figures(name):
+    return measure.tail_margin(measure.read_waveform(CASES / name))
+
+
+@pytest.mark.parametrize("name, least", [("tail_just_above.txt", 0.001), ("tail_just_below.txt", -0.001)])
+def test_tail_margin_just_past_zero(name, least):
+    found = tail_figures(name)
+    assert found["tail_a_margin_v"] == pytest.approx(least, abs=1e-9)
+    assert found["tail_b_margin_v"] == pytest.approx(0.03, abs=1e-9)
+    assert found["tail_margin_v"] == pytest.approx(least, abs=1e-9)
+    assert found["tail_margin_at_ns"] == pytest.approx(90, abs=1e-6)
+
+
+@pytest.mark.parametrize("name, margins, at_ns", [("tail_a_worse.txt", (0.010, 0.020), 60),
+                                                  ("tail_b_worse.txt", (0.020, 0.010), 120)])
+def test_tail_margin_takes_the_worse_tail_in_both_orders(name, margins, at_ns):
+    found = tail_figures(name)
+    assert (found["tail_a_margin_v"], found["tail_b_margin_v"]) == pytest.approx(margins, abs=1e-9)
+    assert found["tail_margin_v"] == pytest.approx(0.010, abs=1e-9)
+    assert found["tail_margin_at_ns"] == pytest.approx(at_ns, abs=1e-6)
+
+
+def test_tail_margin_holds_the_ends_of_the_window_and_nothing_outside():
+    # each file dips 30 or 40 mV below zero at 30, 40, 150, 160 and 170 ns, outside the window
+    found = tail_figures("tail_window_edges.txt")
+    assert found["tail_a_margin_v"] == pytest.approx(0.005, abs=1e-9)
+    assert found["tail_b_margin_v"] == pytest.approx(0.004, abs=1e-9)
+    assert found["tail_margin_v"] == pytest.approx(0.004, abs=1e-9)
+    assert found["tail_margin_at_ns"] == pytest.approx(140, abs=1e-6)
+
+
+def test_tail_margin_prints_to_the_microvolt(tmp_path, capsys):
+    path = conversion_file(tmp_path / "below.txt", (11, 11, 11), tail_margins={"a": (-4e-5, 6000), "b": (4e-5, 9000)})
+    status, out, err = run(capsys, "conversion", str(path))
+    assert status == 0 and err == ""
+    assert "tail_a_margin_v = -0.000040\ntail_b_margin_v = 0.000040\ntail_margin_v = -0.000040\n" in out
+    assert measure.printed("tail_margin_v", -0.0000412) == "tail_margin_v = -0.000041"
+    assert measure.printed("tail_margin_at_ns", 90) == "tail_margin_at_ns = 90.0000"
+    assert measure.printed("gain_db", 11.23456) == "gain_db = 11.2346"
+
+
+TAIL_FAILURES = {
+    "tail_no_vds.txt": "no column 'vds_tail_b', the file holds time, vds_tail_a, vdss_tail_a, vdss_tail_b",
+    "tail_no_vdss.txt": "no column 'vdss_tail_a', the file holds time, vds_tail_a, vds_tail_b, vdss_tail_b",
+    "tail_garbled.txt": "line 9: '0.14l0' is not a number",
+    "tail_zero_vdss.txt": "vdss_tail_b is 0 V at 50 ns, so the simulator gave no saturation voltage",
+    "tail_still_vdss.txt": "vdss_tail_a holds 0.1405 V at every point of the window from 50 ns, so the simulator "
+                           "did not update it in the transient",
+}
+
+
+@pytest.mark.parametrize("name", TAIL_FAILURES)
+def test_tail_margin_fails_on_a_bad_file(capsys, name):
+    path = CASES / name
+    with pytest.raises(MeasureError) as raised:
+        tail_figures(name)
+    assert str(raised.value) == f"{path}: {TAIL_FAILURES[name]}"
+    status, out, err = run(capsys, "conversion", str(path))
+    assert status == 1 and out == ""
+    assert err == f"measure conversion: {path}: {TAIL_FAILURES[name]}\n"
+
+
+def test_tail_margin_needs_the_window(tmp_path):
+    lines = (CASES / "tail_a_worse.txt").read_text().splitlines()
+    short = tmp_path / "short.txt"
+    short.write_text("\n".join(lines[:12]) + "\n")
+    with pytest.raises(MeasureError, match="not inside the time scale"):
+        measure.tail_margin(measure.read_waveform(short))
 
 
 # two-tone bench
@@ -731,7 +828,8 @@ def test_command_conversion(files, capsys):
     status, out, err = run(capsys, "conversion", str(files["conversion"]))
     assert status == 0 and err == ""
     assert out == ("gain_db = 11.0000\nflatness_db = 0.0000\nlo_peak_mv = 112.0000\noutput_offset_mv = 3.0000\n"
-                   "outp_minus_outn_mv = 3.0000\n")
+                   "outp_minus_outn_mv = 3.0000\ntail_a_margin_v = 0.025000\ntail_b_margin_v = 0.035000\n"
+                   "tail_margin_v = 0.025000\ntail_margin_at_ns = 73.2422\n")
 
 
 def test_command_twotone(files, capsys):
@@ -773,7 +871,7 @@ def test_command_fails_on_bad_files(tmp_path, capsys, bench, case):
 
 def test_command_fails_when_a_tone_is_missing(tmp_path, capsys):
     time = grid()
-    columns = bench_columns(time, cosine(time, 0.03, 10e6), np.zeros(time.size))
+    columns = bench_columns(time, cosine(time, 0.03, 10e6), np.zeros(time.size)) | tail_columns(time)
     columns[measure.LO_BASE] = cosine(time, LO_PEAK, measure.LO_FREQUENCY)
     path = write(tmp_path / "no_rf.txt", columns)
     status, out, err = run(capsys, "conversion", str(path))

@@ -94,8 +94,12 @@ def synthetic_waveform(path):
     output = (OUTPUT_PEAK * (np.cos(2 * np.pi * measure.CONVERSION_BASEBAND * time)
                              + np.cos(2 * np.pi * measure.FLATNESS_BASEBAND * time)) + OFFSET)
     lo = 1.0 + 0.112 * np.cos(2 * np.pi * measure.LO_FREQUENCY * time)
-    data = np.column_stack([time, 0.6 + output / 2, 0.6 - output / 2, 0.8 + rf / 2, 0.8 - rf / 2, lo])
-    np.savetxt(path, data, fmt="%.9e", header="time v(outp) v(outn) v(rfp) v(rfn) v(xdut.loa)", comments="")
+    vdss = 0.14 + 0.002 * np.cos(2 * np.pi * measure.LO_FREQUENCY * time)
+    vds = 0.18 + 0.02 * np.cos(4 * np.pi * measure.LO_FREQUENCY * time)
+    data = np.column_stack([time, 0.6 + output / 2, 0.6 - output / 2, 0.8 + rf / 2, 0.8 - rf / 2, lo,
+                            vds, vdss, vds, vdss])
+    np.savetxt(path, data, fmt="%.9e", comments="",
+               header="time v(outp) v(outn) v(rfp) v(rfn) v(xdut.loa) vds_tail_a vdss_tail_a vds_tail_b vdss_tail_b")
 
 
 @pytest.fixture
