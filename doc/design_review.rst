@@ -44,7 +44,7 @@ First review
      - The first-cut sizes left the bleeder in its knee and the tail below its saturation voltage, and gain and NF missed at typical and slow.
      - serious
      - 32 units per transistor, degenerated bleeders with about 0.5 V, RL near 750 Ω, RT of 25 Ω, and every knee simulated at every corner.
-     - The conversion bench prints the bleeder and tail voltages at five corners. The gain and NF rows come with issues 4 and 5 (pending ``bhmix:spec:conversion_gain``, ``bhmix:spec:nf_dsb``).
+     - The conversion bench prints the bleeder and tail voltages at five corners, and the row ``tail_margin`` holds the least VDS − VDSsat of both tails at 0 V or more, with VDSsat the PSP model's own (``doc/benches.md``). The gain and NF rows come with issues 4 and 5 (pending ``bhmix:spec:conversion_gain``, ``bhmix:spec:nf_dsb``).
    * - 7
      - The transient benches of the plan needed 21 to 113 minutes of CI on two cores.
      - serious

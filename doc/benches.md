@@ -33,6 +33,9 @@ The two-tone levels run from the highest down. The IM3 of the lowest level lies 
 | conversion | `lo_peak_mv` | 1.2 GHz amplitude at LOA in the nominal window |
 | conversion | `idd_ma` | average supply current over the nominal window |
 | conversion | `emitter_min_v` | lowest voltage of EA and EB over the nominal window |
+| conversion | `tail_margin_v` | least VDS − VDSsat of the two tails over the nominal window, with VDSsat the PSP model's `vdss` (see Tail saturation margin) |
+| conversion | `tail_a_margin_v`, `tail_b_margin_v` | the same for each tail, xmta on EA and DA and xmtb on EB and DB |
+| conversion | `tail_margin_at_ns` | time of `tail_margin_v` from the start of the run |
 | conversion | operating point | averages of VB, LOA, LOB, EA, EB, OUTP, OUTN, the bleeder source-drain voltage and the lowest tail drain-source voltage |
 | twotone | `iip3_dbm` | input intercept of the slope-1 fit of the mean fundamental (30 and 40 MHz) and the slope-3 fit of the larger IM3 (20 or 50 MHz) |
 | twotone | `iip3_direct_dbm` | P_in + (P_fund − P_IM3) / 2 at the lowest level |
@@ -44,6 +47,47 @@ The two-tone levels run from the highest down. The IM3 of the lowest level lies 
 The start-up runs have no LO, so their steps are limited to 5 ns and 20 ns only. At 1 ns and 4 ns the four figures at typ were the same to the last printed digit (9.16e-5 % and 0.001 mV), and the bench took four times as long.
 
 A free-fit slope more than 0.25 from its order stops the fit. For IM3 that fails the bench. For IM2 the figure is left out with the reason in the post log, because a block without mismatch puts IM2 near the simulator's floor, and no row reads `twotone.iip2_dbm` (the IIP2 row comes from the trim bench with mismatch).
+
+## Tail saturation margin
+
+The extracted netlist renumbers the devices, so the bench cannot read the operating point of xmta and xmtb. It holds instead a copy of one tail finger for each tail, an sg13_lv_nmos of the tail's finger width and length with one finger, whose gate, drain and source follow NTAIL, EA and DA (EB and DB for tail B) through behavioural voltage sources, with the bulk at VSS. The copies draw their current from those sources, not from the block. The deck saves the model's operating-point output `vdss` of each copy at every step of the transient, as `@n.xcopy_a.nsg13_lv_nmos[vdss]` and `@n.xcopy_b.nsg13_lv_nmos[vdss]` (the PSP instance is `n` inside the kit's subcircuit), and writes it beside each tail's drain-source voltage to conversion.txt. The measurement puts both on the grid and takes the least difference in the nominal window. PSP's own `vsat` output is the same difference, VDS − vdss.
+
+A simulator that does not evaluate a model's operating-point outputs during a transient leaves them at zero after the first point. The measurement therefore stops on a `vdss` that is zero or negative, or that holds one value over the whole window, instead of judging the tails on their VDS alone. ngspice-45 on this machine evaluates them at every step, as the check below shows.
+
+The figure reads the voltages at the points of EA, DA, EB, DB and NTAIL that the extraction's labels name, not at the terminals of each finger, so the drop in the wiring between a label and a finger is not in it.
+
+The copies load no node of the block, and each run starts from the same operating point to the last printed digit, but their charges enter the solver's choice of step. On the extracted netlist, `signoff sim signoff/bhmix.toml conversion --corner typ,slow,fast,slow_lowres,fast_highres -j 2` at commit 77f508e, against the conversion deck and measurement of commit 5d48bfd on the same extracted netlist, moved `gain_db` by +0.010 to +0.025 dB, `idd_ma` by −0.02% to −0.09% and `emitter_min_v` by −0.2 to −0.6 mV. The typ decks of both runs, rerun by `ngspice -b` with `reltol=1e-4` added to their `.option` line, agreed within 0.0003 dB of gain, 0.001% of supply current and 0.01 mV of lowest emitter voltage, and the tail margin of commit 77f508e moved by 0.015 mV from its run at the default tolerance. At the default tolerance the figures of commit 77f508e lie nearer to those than the figures of commit 5d48bfd. The default tolerance reads the gain at typ 0.055 dB low with the copies and 0.076 dB low without them.
+
+### Hand check
+
+The run of commit 77f508e above put the least margin at typ on tail A, 11.3 mV at 134.75 ns. Its typ deck was rerun by `ngspice -b` with the copy's gate, drain and source voltages and its `ids`, `gm`, `gds`, `vth` and `vsat` outputs added to the deck's `save` and `wrdata` lines. At the solver's point at 134.745 ns it gave VGS = 0.4000 V, VDS = 0.1550 V and VSB = 0.0874 V, ID = 42.34 µA, gm = 0.6735 mS, VTH = 0.3243 V, `vdss` = 0.1437 V and `vsat` = +11.4 mV. 2 ID/gm is 0.126 V at that point, and 0.135 V with the drain raised to 0.40 V (ID = 55.54 µA, gm = 0.8246 mS). The deck below holds one finger at that bias. Its operating point gave `vdss` = 0.14367 V, the value that the transient wrote at that step, so the transient's `vdss` is the model's own at that step and not the value of its first operating point (0.1460 V at 0 s). Its ID–VDS sweep, read against a straight line fitted by least squares to the current from 0.3 to 0.5 V, reaches 83% of that line at half of `vdss`, 95% at 0.128 V, 97% at 0.156 V and 99.7% at twice `vdss`.
+
+```
+one tail finger at the least margin of tail a, typ, extracted netlist of commit 77f508e
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.temp 27
+vg g 0 0.48742
+vd d 0 0.24245
+vs s 0 0.087416
+xfinger d g s 0 sg13_lv_nmos w=10u l=0.25u ng=1
+.control
+save all @n.xfinger.nsg13_lv_nmos[ids] @n.xfinger.nsg13_lv_nmos[gm] @n.xfinger.nsg13_lv_nmos[vdss]
+op
+print @n.xfinger.nsg13_lv_nmos[ids] @n.xfinger.nsg13_lv_nmos[gm] @n.xfinger.nsg13_lv_nmos[vdss]
+alter vd dc=0.487416
+op
+print @n.xfinger.nsg13_lv_nmos[ids] @n.xfinger.nsg13_lv_nmos[gm] @n.xfinger.nsg13_lv_nmos[vdss]
+dc vd 0.087416 0.887416 0.001
+set wr_singlescale
+set wr_vecnames
+let vds = v(d) - v(s)
+let id = -i(vd)
+wrdata knee.txt vds id
+.endc
+.end
+```
+
+Both 2 ID/gm and the knee of the sweep lie within 13% of `vdss` and on the same side of zero, which is close enough to catch a factor of 2 or a swapped sign. The finger is in moderate inversion (VGS − VTH = 76 mV), where the knee is soft and no single definition of it is exact. Only this point was checked by hand. No point of a corner with a negative margin and no schematic run were checked this way.
 
 ## Second routes
 
