@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed three times, once before design work started, once from the plan and the specification, and once more for the trim and the CI budget after the redrawn layout landed. The first landed layout had a review of its own, a crossings probe ran the landed block at the ends of an industrial temperature range, and the netlist reduction was reviewed once it had landed. Each finding below names its failing case, the fix that the plan or the design took, and the test or run that covers it. Where the covering part is not built yet, the row names the pending row or the issue that adds it.
+The plan was reviewed three times, once before design work started, once from the plan and the specification, and once more for the trim and the CI budget after the redrawn layout landed. The first landed layout had a review of its own, a crossings probe ran the landed block at the ends of an industrial temperature range, the netlist reduction was reviewed once it had landed, and the first candidate of a bias for −40 °C to +85 °C was reviewed before its layout. Each finding below names its failing case, the fix that the plan or the design took, and the test or run that covers it. Where the covering part is not built yet, the row names the pending row or the issue that adds it.
 
 First review
 ------------
@@ -44,7 +44,7 @@ First review
      - The first-cut sizes left the bleeder in its knee and the tail below its saturation voltage, and gain and NF missed at typical and slow.
      - serious
      - 32 units per transistor, degenerated bleeders with about 0.5 V, RL near 750 Ω, RT of 25 Ω, and every knee simulated at every corner.
-     - The conversion bench prints the bleeder and tail voltages at five corners, and the row ``tail_margin`` holds the least VDS − VDSsat of both tails at 0 V or more, with VDSsat the PSP model's own (``doc/benches.md``). The gain and NF rows come with issues 4 and 5 (pending ``bhmix:spec:conversion_gain``, ``bhmix:spec:nf_dsb``).
+     - The conversion bench prints the bleeder and tail voltages at five corners, and the row ``tail_margin`` prints the least VDS − VDSsat of both tails against 0 V, with VDSsat the PSP model's own (``doc/benches.md``). It gates nothing until the temperature bias lands, because the block as built misses it at slow and slow_lowres (``doc/bhmix.md``, Temperature). The gain and NF rows come with issues 4 and 5 (pending ``bhmix:spec:conversion_gain``, ``bhmix:spec:nf_dsb``).
    * - 7
      - The transient benches of the plan needed 21 to 113 minutes of CI on two cores.
      - serious
@@ -229,3 +229,93 @@ After the CI cost work landed (commit 0379dd2), the netlist reduction was read a
      - serious
      - ``make layout`` removes ``build/reduced/bhmix.spice`` before it draws, so signoff's pex check fails on the missing file until ``make reduced`` has run. The reduced netlist names the GDS it came from by its SHA-256 on its first line, and the wires bench of every signoff run stops when that hash is not the judged GDS's.
      - ``tests/test_make.py``: ``test_a_new_layout_removes_the_reduced_netlist_of_the_old_one``, which then runs ``signoff run signoff/bhmix.toml --only pex`` and expects SIGNOFF FAIL. ``tests/test_reduce.py``: ``test_a_netlist_of_another_layout_is_refused``. ``tests/test_wires.py``: ``test_a_reduced_netlist_of_another_layout_stops_the_check``.
+
+Review of the temperature bias
+------------------------------
+
+The first candidate of the bias of issue 17 was reviewed from its schematic before layout, by one reviewer who had only the plan, the paper and the change, with the reviewer's own ngspice runs on the schematic (operating points, loop gains, LO-start transients and a frozen-LO noise estimate that reads 12.63 dB at typ on the block as built). The candidate was then drawn and extracted on the branch ``bias-temperature`` and has not landed (doc/attempts/temperature_bias.md). The fixes below say what the branch changed after the review, and no case is closed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - At fast, +85 °C, 1.08 V the supply is used up: 0.24 V on the bleeder source resistor, 0.210 V of bleeder VSD at its least against a vdss of 0.209 V, about 0.32 V of pair VCE and 0.263 V at the emitter, of which the tail needs 0.170 V of vdss. The bleeder knee costs about 1.8 dB, and the schematic's 10.31 dB at typ, +85 °C leaves no margin after extraction.
+     - serious
+     - On the branch RL was raised from 7.8 µm to 9.4 µm, which the common-mode loop allows, and the extracted gain at +85 °C is 10.75 to 11.13 dB (doc/attempts/temperature_bias.md). No headroom budget was written and no bleeder saturation row was added.
+     - Open. A headroom budget from PSP's vdss with the LO on, and rows for the tails' and bleeders' margin at the six crossings, come with the bias of issue 17.
+   * - 30
+     - NF was not simulated. A frozen-LO estimate gives +0.44 dB at typ and +0.35 dB at slow at 27 °C, from the shorter tail degeneration, the lower bleeder resistance and 4% less IQ, and 14.9 dB at typ, +85 °C and 14.4 dB at fast, +85 °C.
+     - serious
+     - None yet. The branch shortened the degeneration further, to 5 µm.
+     - Open. The noise bench at the five corners and the six crossings on the extracted netlist.
+   * - 31
+     - The output common-mode loop has a dc loop gain of 3.3 to 5.7 and a phase margin of 32° to 54° with the LO off. With the LO on the common mode rings at about 55 MHz and settles within 1 mV in 41 to 43 ns. The outputs sit up to 34 mV off the target, and the pair's drains sit at different voltages.
+     - serious
+     - None yet.
+     - Open. A dominant pole on NBL, more loop gain and a balanced pair, with loop gains at every corner and crossing and the LO-start transient on the extracted netlist (issue 27's settling rows).
+   * - 32
+     - The VB loop is in dropout at −40 °C and 1.08 V (loop gain 0.32 to 0.37), and the PTAT pull-up on PG unbalances its amplifier, so the replica emitter sits 35 to 62 mV above its target when warm and the target is 0.22 to 0.28 V rather than flat.
+     - moderate
+     - None yet. The emitter row at the cold crossings already holds VB in dropout.
+     - Open. A table of ER − VTG and loop gain at every case, and a ±50 mV supply step at −40 °C.
+   * - 33
+     - The CTAT amplifier's output device had 16 to 25 mV of VDS against about 90 mV of vdss at −40 °C, so its loop gain fell to 9.7 and the CTAT current was 2% to 3.4% low and supply dependent.
+     - moderate
+     - The branch replaced the amplifier's mirror load by a PMOS diode fed by one side of the pair, whose tail bounds the current. Its margins were not tabulated.
+     - Open. VDS − vdss of every CTAT device and NCX − NB1 at the crossings.
+   * - 34
+     - slow_lowres at −40 °C and the 27 °C lowres and highres corners were missing from the figures, the supply current at fast, +85 °C, 1.32 V was 3.90 mA with the LO off, and a plain operating point ended in NaN at slow and slow_lowres, −40 °C.
+     - moderate
+     - The extracted figures of the branch cover all eleven cases. The operating point is still fragile at −40 °C (doc/attempts/temperature_bias.md, open problem 2).
+     - Open. A power-up start or node settings for the benches, and a decision on a supply-current row at fast, +85 °C, 1.32 V.
+   * - 35
+     - The tail degeneration went from 8 µm to 6 µm (about 65 Ω to 51 Ω per tail), which costs noise and mirror accuracy, and the 2 Ω wiring budget becomes about 4% of it.
+     - moderate
+     - None. The branch went on to 5 µm to keep the cold tail margin.
+     - Open, with case 29's budget.
+   * - 36
+     - With the reference off, the CTAT mirror gate is undriven and only the start-up through NSU clears that state. Ramps of 10 ns, 1 µs and 20 µs started correctly in every case tried on the schematic.
+     - note
+     - None.
+     - Open. A power-up bench at the crossings with both ramps and a supply dip, and forced wrong states.
+   * - 37
+     - The bleeder current now spans 841 µA to 1250 µA over corners and temperature, so a trimmed offset from bleeder or load mismatch moves with temperature.
+     - moderate
+     - None.
+     - The trim DAC issue: trim at 27 °C and read the residual at −40 °C and +85 °C.
+   * - 38
+     - Bias and common-mode loop noise is under 0.1% of the output noise without mismatch, but leaks through bleeder mismatch and the pair imbalance that the trim applies.
+     - note
+     - None.
+     - A noise run on mismatch samples after trim.
+   * - 39
+     - The sense resistors put about 103 kΩ across the outputs, about 0.07 dB of gain, and VCM is a 25 kΩ node.
+     - note
+     - They are drawn as a mirrored pair next to the bleeders.
+     - The extracted gain of the branch.
+   * - 40
+     - The blend ratio rests on xrc, xrref and xrtg of three widths, the bleeder reference is not built from the bleeders' resistor units, and NBL spans 640 µm of gate.
+     - moderate
+     - None of the widths was changed. NTAIL and NBL are fed in halves from both sides after the first layout showed 0.77 mV of offset from one-sided feeding.
+     - Open.
+   * - 41
+     - VREF at 0.6 VDD leaves 0.43 V across the bleeders at 1.08 V, against the about 0.5 V of the plan. At −40 °C VB tracks the supply.
+     - note
+     - VREF was raised to 0.62 VDD.
+     - Open, with case 29.
+   * - 42
+     - IIP3, IIP2 and isolation were not checked at the temperature ends, where the base-collector junction is forward biased by 0.36 V at +85 °C and the normalised LO is about 3.1 at −40 °C.
+     - moderate
+     - None.
+     - Open. Two-tone at typ and fast, +85 °C and at slow, −40 °C.
+   * - 43
+     - The figures had no before column, an average bleeder VSD that hides a minimum about 20 mV lower, and a zero offset without mismatch. VB settles in 11 to 19 ns and PG in 48 to 65 ns after the LO starts.
+     - note
+     - doc/bhmix.md (Temperature) gives the block as built at the same cases.
+     - Issue 27 for the settling.

@@ -4,7 +4,7 @@ irismixsizer sizes a balanced bipolar harmonic mixer from the closed-form analys
 
 | Document | Contents |
 |---|---|
-| [doc/bhmix.md](doc/bhmix.md) | the block, its ports, its circuit and its operating point over the corners |
+| [doc/bhmix.md](doc/bhmix.md) | the block, its ports, its circuit, its operating point over the corners and its behaviour from −40 °C to +85 °C, with the first attempt at a bias for that range in [doc/attempts/temperature_bias.md](doc/attempts/temperature_bias.md) |
 | [doc/benches.md](doc/benches.md) | the benches, the measurement and the second routes |
 | [doc/noise.md](doc/noise.md) | the noise engine and the DSB noise figure, with the attempts in [doc/attempts/nf_dsb.md](doc/attempts/nf_dsb.md) |
 | [doc/theory.md](doc/theory.md) | the paper's analysis by two routes, and the figures in `doc/figures/` |
@@ -12,7 +12,7 @@ irismixsizer sizes a balanced bipolar harmonic mixer from the closed-form analys
 | [doc/noise_check.md](doc/noise_check.md), [doc/noise_check_slow.md](doc/noise_check_slow.md) | the noise engine against a transient with trnoise sources and the real LO, at the typical and slow corners (generated) |
 | [doc/probe_steps.md](doc/probe_steps.md) | the conversion gain, output offset and IIP3 against the solver's largest step, by cubic spline and by linearize, on the reduced netlist (generated) |
 | [doc/probe_drift.md](doc/probe_drift.md) | the bias drift after the LO starts on the reduced netlist, with mismatch and with changed decks (generated) |
-| [doc/design_review.rst](doc/design_review.rst) | the findings of the reviews of the plan and of the first landed layout, the crossings probe, and what covers each |
+| [doc/design_review.rst](doc/design_review.rst) | the findings of the reviews of the plan, of the first landed layout and of the temperature bias, the crossings probe, and what covers each |
 | [doc/ci_budget.md](doc/ci_budget.md) | measured time of every CI step |
 
 ## Set-up and use

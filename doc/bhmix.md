@@ -59,6 +59,25 @@ From `signoff run signoff/bhmix.toml` at commit a8498be, on the netlists that Ma
 
 The bleeder VSD and the lowest tail VDS are the lower of the two sides. The supply current spreads by +15% and −14% about the typical value. The tail current follows 1/R of the rppd reference (±10%), by design, since the gain depends on IQ RL, and the fast corner stays 6% below the 4 mA limit. The DSB noise figure misses its 14 dB limit at typ, slow and slow_lowres, and the row is open in `signoff/pending` (doc/attempts/nf_dsb.md). At slow and slow_lowres the tails reach 0.104 to 0.108 V of drain-source voltage at the LO peaks, below their saturation voltage of about 0.14 V. The gain flatness over ±3 dB of LO (a stretch row of 1 dB) is 1.47 to 1.99 dB, so that stretch row is missed at every corner.
 
+## Temperature
+
+The specification names no temperature range, and its five corners sit at 27 °C. The project takes −40 °C to +85 °C, the usual industrial range of a receiver front end, and treats its ends as the crossings' cold and hot: slow, slow_lowres and typ at −40 °C and 1.08 V, and typ, fast and fast_highres at +85 °C and 1.08 V. The block as built does not work over that range, and the bias that mends it is not landed yet (issue 17, `signoff/pending` row `study:crossings`).
+
+The ΔVBE reference makes every current proportional to absolute temperature. That holds gm and so the gain, but IQ RL and the bleeders' share rise with it, so the outputs fall by about 3 mV/K at 1.08 V until the pairs' base-collector junctions saturate them. The VB generator also runs out of headroom at 1.08 V: its pass device leaves VB about 80 mV under the supply at every temperature, so at −40 °C, where the pairs' VBE is about 0.1 V higher, the emitter node falls below the 0.17 V row. The conversion bench on the R and C netlist of commit a22f0d7 (`make netlist layout reduced`, then `signoff sim signoff/bhmix.toml conversion --corner CORNER --at temp=T --at vdd=1.08`) gives:
+
+| Corner, temperature | Gain (dB) | IDD (mA) | Lowest emitter (V) | Lowest tail VDS (V) | Tail margin (V) | Output offset (mV) |
+|---|---|---|---|---|---|---|
+| slow, −40 °C | 10.35 | 2.102 | 0.125 | 0.070 | −0.041 | 0.193 |
+| slow_lowres, −40 °C | 10.27 | 2.532 | 0.124 | 0.069 | −0.047 | 0.004 |
+| typ, −40 °C | 10.60 | 2.366 | 0.135 | 0.077 | −0.040 | 0.058 |
+| typ, +85 °C | −3.84 | 3.835 | 0.237 | 0.130 | −0.042 | 0.005 |
+| fast, +85 °C | −4.01 | 4.348 | 0.251 | 0.140 | −0.036 | 0.062 |
+| fast_highres, +85 °C | −4.07 | 3.618 | 0.255 | 0.144 | −0.025 | 0.008 |
+
+The tail margin is VDS − VDSsat of the tails with the PSP model's own saturation voltage (doc/benches.md, Tail saturation margin). At the five corners the same bench at commit 77f508e (`signoff sim signoff/bhmix.toml conversion --corner typ,slow,fast,slow_lowres,fast_highres -j 2`) gives 0.011 V at typ, −0.031 V at slow, 0.030 V at fast, −0.041 V at slow_lowres and 0.032 V at fast_highres, so the row `tail_margin` is printed but gates nothing until the bias lands. The start-up bench passes at all five corners at −40 °C and at +85 °C on the same netlist (`signoff sim signoff/bhmix.toml startup --corner typ,slow,fast,slow_lowres,fast_highres --at temp=-40,85 -j 2`, every figure under 0.001% of supply current and 0.012 mV of VB).
+
+The candidate bias of the branch `bias-temperature` (commit 04310b2) is described with its extracted figures and its open problems in doc/attempts/temperature_bias.md. Its review is in doc/design_review.rst (Review of the temperature bias).
+
 ## Extraction
 
 Every figure of the block is taken on the netlist that Magic extracts with resistance and capacitance (`parasitics = "rc"` in the cell's entry of signoff/bhmix.toml, `signoff extract` in `make reduced`). `irismixsizer reduce` then drops each parasitic resistor that the rest of its net bypasses within 0.1% of its value, and signoff simulates the result (`extracted = "build/reduced/bhmix.spice"`). Magic meshes the large nets, VSS above all, with resistors of 10 kΩ to 1e15 Ω beside paths of a few ohms, and those resistors set most of the solver's work in every transient. The reduction keeps every device and every capacitor as Magic extracted them. It stops with an error if the resistance between any two device terminals of a net moves by more than 0.5%, or if a node that holds a capacitor, a device terminal or a port loses its resistive path to its net. Each drop and each pair is solved by eliminating nodes on the conductances alone, which keeps its accuracy from 1 mΩ to 1e15 Ω, so a resistor that is the only path to a node is never dropped. On the layout of commit ab23c34 (`make netlist layout reduced`) it drops 625 of 1681 resistors, and the largest move over the 7458 pairs of device terminals is 0.143%, between two substrate taps of VSS (doc/ci_budget.md, Reduced netlist and step). The first line of the reduced netlist names the GDS that Magic extracted by its SHA-256, and the wires bench of every signoff run stops when it is not the GDS being judged. Magic gives no resistance to the wires that reach an npn13G2, so the base, emitter and collector wiring of the pairs and of the VB replica is in the netlist with its capacitance only. The project's own check `irismixsizer.wires` computes those paths from the GDS and the rows `wire_*` hold them under their budgets (doc/wires.md), and `signoff/pending` records the gap in a row whose reason starts with 'tool:'. The extraction holds no inductance and no substrate network. No second extractor has been run on the block.
