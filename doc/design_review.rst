@@ -252,7 +252,7 @@ The first candidate of the bias of issue 17 was reviewed from its schematic befo
    * - 30
      - NF was not simulated. A frozen-LO estimate gives +0.44 dB at typ and +0.35 dB at slow at 27 °C, from the shorter tail degeneration, the lower bleeder resistance and 4% less IQ, and 14.9 dB at typ, +85 °C and 14.4 dB at fast, +85 °C.
      - serious
-     - None yet. The branch shortened the degeneration further, to 5 µm.
+     - None yet. The branch shortened the degeneration further, to 5 µm, and its extracted NF is 14.51 dB at typ and 15.21 dB at slow, 0.45 and 0.38 dB above the block as built (doc/attempts/temperature_bias.md).
      - Open. The noise bench at the five corners and the six crossings on the extracted netlist.
    * - 31
      - The output common-mode loop has a dc loop gain of 3.3 to 5.7 and a phase margin of 32° to 54° with the LO off. With the LO on the common mode rings at about 55 MHz and settles within 1 mV in 41 to 43 ns. The outputs sit up to 34 mV off the target, and the pair's drains sit at different voltages.

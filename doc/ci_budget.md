@@ -25,6 +25,8 @@ A second clean clone, of commit dccb682 (the same decks and Makefile, with only 
 
 A clean clone of commit 03f45f0, which carries the repairs of the reduction and the two probes of this section's tables (`make probe-steps`, `make probe-drift`), run the same way with the shared folder beside it, was green in 23 min 29 s with SIGNOFF OPEN: install 35 s, reduced 15.0 s, tests 117.9 s, drc 119 s, spec 1094 s and faults 141 s. Its reduction drops the same 625 of 1681 resistors. On the same day a clean clone of commit 0379dd2, the code before those repairs, took about 22 min 30 s with spec at 1108 s while the probes ran on the machine's other cores, so the spec step, which the repairs do not change, ran about 10% slower that day than in the two runs above. The tests grew by about 40 s with the new tests of the reduction, of `make layout` and of the two probes.
 
+A clean clone of commit 64eaef4, whose conversion bench also holds the two one-finger tail copies of the tail saturation margin, run the same way with the shared folder beside it, was green in 24 min 36 s with SIGNOFF OPEN: install 44 s, reduced 22.4 s, tests 102.3 s, drc 17 s, spec 1149 s and faults 153 s, signoff 1302 s in all. The copies add two MOS devices to a deck of the extracted block, so the spec step is within the spread of the runs above.
+
 The spec step holds 80% of the time. The same decks on commit 7954141 took 2536 s for spec and 234 s for the faults, in a run of 48 min 20 s on the same kind of pinning.
 
 ## Cost of each bench run

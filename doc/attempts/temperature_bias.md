@@ -38,8 +38,8 @@ Gain, supply current, emitter headroom and tail margin hold everywhere, but with
 
 ## Open problems
 
-1. The output offset grows with the LO. On the typ deck of the run above, with the RF sources set to zero and read from 80 ns to 120 ns, it was −0.19 mV with the LO off, 0.05 mV at half the LO amplitude and 0.51 mV at full amplitude. Forcing VCM to a fixed voltage moved it by 0.003 mV, so the common-mode loop is not its cause. These were scratch edits of that deck with `ngspice -b` and name no committed command. The block on main reads 0.007 to 0.113 mV with the LO on at the five corners. The cause was not found.
+1. The output offset grows with the LO. On the typ deck of the run above, with the RF sources set to zero and read from 80 ns to 120 ns, it was −0.19 mV with the LO off, 0.05 mV at half the LO amplitude and 0.51 mV at full amplitude. Forcing VCM to a fixed voltage moved it by 0.003 mV, so the common-mode loop is not its cause. These were scratch edits of that deck with `ngspice -b` and name no committed command. The block on main reads 0.007 to 0.113 mV with the LO on at the five corners, and 0.046 mV in the same edited deck on its own extracted netlist. On the candidate, the bleeder sources differ by 23 µV with the LO on, which accounts for about 0.14 mV, while the supply at the two loads and at the two bleeders differs by under 5 µV, the bleeder gates by 5 µV and the tail sources by 9 µV. The rest, about 0.37 mV, is a difference of about 0.3 µA between the collector currents of the two outputs. On the schematics, 2 fF from EA to OUTP alone moves the offset by −0.114 mV on main and −0.151 mV on the candidate, and 1 Ω in series with one load by −0.41 and −0.30 mV, so the candidate is not much more sensitive than main. The coupling capacitances between EA, EB, LOA, LOB, VB, NBL and the outputs in the two extractions agree within 0.4 fF. These were scratch runs with the same edits and name no committed command. The cause was not found.
 2. The operating point of the candidate at −40 °C fails in ngspice for small changes of its sizes, with NaN in the self-heating node of an npn13G2. Turning the self-heating off in the cells of one failing case made it converge, which points at the VBIC card's thermal node during gmin stepping. The block on main converged in every case tried. Of the loops added, the CTAT amplifier made the solve fragile and the bounded version above made it less so, but no option of ngspice (`noopiter`, `gmin`, `gminsteps`, `rshunt`) or `.nodeset` fixed every case. The cases of the table above all converged.
-3. NF was not run on the candidate. The review estimates +0.35 to +0.44 dB at 27 °C and 14.4 to 14.9 dB at +85 °C (case 30).
+3. NF gets worse. `signoff sim signoff/bhmix.toml noise --corner typ,slow -j 2` on the same extracted netlist gives 14.51 dB at typ and 15.21 dB at slow, against 14.06 and 14.83 dB on main (doc/noise.md), with the tails at 25.8% and 27.2% of the output noise (main 22.4% and 23.7%). The review's estimate was +0.44 and +0.35 dB at 27 °C and 14.4 to 14.9 dB at +85 °C (case 30). NF at the temperature ends was not run.
 4. The common-mode loop has a dc loop gain of 3 to 6 and rings at about 55 MHz after the LO starts, settling in about 42 ns (case 31), which issue 27's 10 ns does not allow.
 5. The supply current at fast, +85 °C is 3.96 mA after extraction, 1% under the limit. An earlier, uncommitted state of the branch, with tail mirrors of 5 µm fingers fed from one side and an 8-finger pass device, read 3.81 mA at the same case. The 2.5 µm fingers of the split mirrors are the likely cause, which was not checked on its own.
