@@ -46,7 +46,7 @@ The two-tone levels run from the highest down. The IM3 of the lowest level lies 
 
 The start-up runs have no LO, so their steps are limited to 5 ns and 20 ns only. At 1 ns and 4 ns the four figures at typ were the same to the last printed digit (9.16e-5 % and 0.001 mV), and the bench took four times as long.
 
-A free-fit slope more than 0.25 from its order stops the fit. For IM3 that fails the bench. For IM2 the figure is left out with the reason in the post log, because a block without mismatch puts IM2 near the simulator's floor, and no row reads `twotone.iip2_dbm` (the IIP2 row comes from the trim bench with mismatch).
+A free-fit slope more than 0.25 from its order stops the fit. For IM3 that fails the bench. For IM2 the figure is left out with the reason in the post log, and no row reads `twotone.iip2_dbm` (the IIP2 row comes from the trim bench with mismatch). On the extracted netlist the block without mismatch already fails the IIP2 row (`signoff/pending`, `iip2_worst`).
 
 ## Tail saturation margin
 
